@@ -1,0 +1,15 @@
+* lsdn: VDD-level node to VDDL logic, same polarity
+.subckt lsdn in out vddl vss
+
+* hv inverter on VDDL, its gates take the VDD-level input
+* PMOS only has VDDL of drive, so keep it short
+XM1 mid in vddl vddl sg13_hv_pmos w=1u l=0.5u ng=1
+* weak and long, which lifts the trip point a little
+XM2 mid in vss vss sg13_hv_nmos w=0.5u l=1u ng=1
+
+* restores polarity and edge for the logic
+X1 out mid vddl vss sg13g2_inv_1
+
+* wire loads
+C1 mid vss 2f
+.ends lsdn
