@@ -37,7 +37,7 @@ Xdut vdd vddl 0 on sel0 sel1 sel2 clk vref25 vref done namret
 
 .control
 save v(vdd) v(vref) i(Vdd) v(done) v(vddl) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
-tran 20n 150u
+tran 100n 150u 0 200n
 meas tran idd_avg avg i(Vdd) from=130u to=150u
 meas tran vddl_run find v(vddl) at=149u
 meas tran b0 find v(xdut.trim0) at=149u
