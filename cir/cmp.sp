@@ -11,7 +11,7 @@ XMNK  nb   encb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1   ; holds the mirror off
 * tail, two mirror units for about 1 uA
 XMT1  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1     ; mirror unit
 XMT2  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1     ; mirror unit
-XMTS  ts   enc  vss  vss  sg13_hv_nmos w=2u l=0.5u ng=1   ; opens the tail when disabled, drop under 5 mV
+XMTS  ts   enc  vss  vss  sg13_hv_nmos w=2u l=0.5u ng=1   ; opens the tail when disabled, full gate drive keeps its drop small
 
 * input pair
 XM1   o1   inp  tail vss  sg13_hv_nmos w=20u l=2u ng=2    ; area 40 um2 for 1.1 mV sigma per device, weak inversion

@@ -1,6 +1,6 @@
 * rdiv: 25-unit rhigh divider on VREF25 with a one-hot tap mux
 
-* Note that encb is not used inside. The string is switched at its foot only, where the NMOS sees full gate drive.
+* encb is not used inside, because the string is switched only at its foot where an NMOS has full gate drive.
 .subckt rdiv vref25 tap enc encb lvl0 lvl1 lvl2 lvl3 lvl4 lvlb0 lvlb1 lvlb2 lvlb3 lvlb4 vdd vss
 
 * string, node sK sits K units above the foot
@@ -31,14 +31,14 @@ XR2   s2     s1     vss rhigh w=1u l=110u b=0
 XR1   s1     foot   vss rhigh w=1u l=110u b=0
 
 * enable at the foot
-XMEN  foot   enc    vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2   ; about 0.2 kOhm, 0.01 % of a tap
+XMEN  foot   enc    vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2   ; 0.16 kOhm at slow, which moves a tap by 0.01 %
 
 * tap mux, NMOS up to 1.5 V and PMOS from 1.8 V
-XMS0  tap    lvl0   s10  vss  sg13_hv_nmos w=1u l=0.5u ng=1    ; at least 1.5 V of gate drive
-XMS1  tap    lvl1   s15  vss  sg13_hv_nmos w=2u l=0.5u ng=1    ; body effect leaves about 0.5 V of overdrive at 3.0 V
-XMS2  tap    lvlb2  s18  vdd  sg13_hv_pmos w=2u l=0.5u ng=1    ; 1.8 V of gate drive, wider against the body effect
-XMS3  tap    lvlb3  s20  vdd  sg13_hv_pmos w=1u l=0.5u ng=1    ; 2.0 V of gate drive
-XMS4  tap    lvlb4  vref25 vdd sg13_hv_pmos w=1u l=0.5u ng=1   ; 2.5 V of gate drive
+XMS0  tap    lvl0   s10  vss  sg13_hv_nmos w=1u l=0.5u ng=1    ; 2 V of gate drive, 2.7 kOhm at slow
+XMS1  tap    lvl1   s15  vss  sg13_hv_nmos w=2u l=0.5u ng=1    ; 1.5 V of gate drive and body effect, so twice as wide (2.5 kOhm)
+XMS2  tap    lvlb2  s18  vdd  sg13_hv_pmos w=2u l=0.5u ng=1    ; lowest PMOS tap, twice as wide (9.3 kOhm)
+XMS3  tap    lvlb3  s20  vdd  sg13_hv_pmos w=1u l=0.5u ng=1    ; 13 kOhm, fine for a gate load
+XMS4  tap    lvlb4  vref25 vdd sg13_hv_pmos w=1u l=0.5u ng=1   ; 8.6 kOhm, fine for a gate load
 
 * wire load estimates
 C1 tap  vss 5f
