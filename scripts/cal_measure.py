@@ -16,7 +16,8 @@ def fail(message):
     sys.exit(1)
 
 
-def load(path):
+def read_columns(path, vectors):
+    """Time and the vectors of a wrdata file that holds a (time, value) pair of columns a vector."""
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("error")
@@ -26,20 +27,20 @@ def load(path):
     except (OSError, ValueError, UserWarning) as error:
         fail(f"{path}: cannot read ({error})")
 
-    if data.shape[0] < 2 or data.shape[1] != 4:
-        fail(f"{path}: expected rows of 4 numbers (time v(vdd) time v(vref)), got shape {data.shape}")
+    if data.shape[0] < 2 or data.shape[1] != 2 * vectors:
+        fail(f"{path}: expected rows of {2 * vectors} numbers (a time and a value for each vector), got shape {data.shape}")
     if not np.all(np.isfinite(data)):
         fail(f"{path}: non-finite values")
 
-    time, vdd, time_vref, vref = data.T
+    time = data[:, 0]
     # Equal neighbours are allowed because wrdata prints eight digits and can
     # repeat a time around a breakpoint
     if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
         fail(f"{path}: time column is not monotonic")
     tolerance = 1e-9 * (time[-1] - time[0])
-    if np.any(np.abs(time - time_vref) > tolerance):
-        fail(f"{path}: the two time columns disagree")
-    return time, vdd, vref
+    if np.any(np.abs(data[:, 2::2] - time[:, None]) > tolerance):
+        fail(f"{path}: the time columns disagree")
+    return (time, *data[:, 1::2].T)
 
 
 def window_average(time, value, start, stop):
@@ -83,8 +84,9 @@ def main(argv=None):
     target = parser.add_mutually_exclusive_group(required=True)
     target.add_argument("--level", type=float, help="nominal VREF in volts")
     target.add_argument("--sel", type=float, help="SEL code 0 to 7, for its nominal level")
-    parser.add_argument("--from", dest="start", type=float, default=130e-6, help="averaging window start (s)")
-    parser.add_argument("--to", dest="stop", type=float, default=150e-6, help="averaging window end (s)")
+    parser.add_argument("--from", dest="start", type=float, help="averaging window start (s)")
+    parser.add_argument("--to", dest="stop", type=float, help="averaging window end (s)")
+    parser.add_argument("--last", type=float, default=20e-6, help="without --from and --to, average over this much of the end (s)")
     parser.add_argument("--vdd-ok", type=float, default=3.0, help="supply threshold (V)")
     parser.add_argument("--band", type=float, default=3.0, help="settling band (percent of level)")
     args = parser.parse_args(argv)
@@ -95,10 +97,15 @@ def main(argv=None):
         args.level = LEVELS[int(args.sel)]
     if args.level <= 0 or args.band <= 0:
         fail("--level and --band must be positive")
-    if not args.start < args.stop:
-        fail("--from must be before --to")
+    if (args.start is None) != (args.stop is None):
+        fail("--from and --to go together")
 
-    time, vdd, vref = load(args.data)
+    time, vdd, vref = read_columns(args.data, 2)
+
+    if args.start is None:
+        args.start, args.stop = time[-1] - args.last, time[-1]
+    if not args.start < args.stop:
+        fail("the averaging window must have a positive length")
 
     if args.start < time[0] or args.stop > time[-1]:
         fail(f"window {args.start:g} to {args.stop:g} s lies outside the data ({time[0]:g} to {time[-1]:g} s)")

@@ -1,0 +1,59 @@
+* Calibration rig: whole namret with its pins, reference line and load
+.include ../cir/namret.sp
+.include ../cir/namret_analog.sp
+.include ../cir/namret_core.sp
+
+.param sel=4 vddl=1.2 vdd=3.3
+.param s0={vddl*(floor(sel/1)%2)} s1={vddl*(floor(sel/2)%2)} s2={vddl*(floor(sel/4)%2)}
+.options method=gear reltol=1e-4
+
+* logic rail
+Vddl vddl 0 {vddl}
+
+* pins through kit buffers with real edges
+Von on_src 0 pwl(0 0 100n {vddl})
+Vsel0 sel0_src 0 {s0}
+Vsel1 sel1_src 0 {s1}
+Vsel2 sel2_src 0 {s2}
+Vclk clk_src 0 pulse(0 {vddl} 2u 1n 1n 2u 4u)
+Xbon on on_src vddl 0 sg13g2_buf_1
+Xbs0 sel0 sel0_src vddl 0 sg13g2_buf_1
+Xbs1 sel1 sel1_src vddl 0 sg13g2_buf_1
+Xbs2 sel2 sel2_src vddl 0 sg13g2_buf_1
+Xbclk clk clk_src vddl 0 sg13g2_buf_1
+
+* shared 2.5 V reference over its line, released after start-up
+Vr25 r25_src 0 pwl(0 2.5 {release} 2.5 {release+100n} 0)
+.csparam stop_time={stop_time}
+.csparam avg_from={stop_time-20u}
+Rline r25_src vref25 5k
+Cpin vref25 0 10p
+
+* master-stage OTA input
+Xload 0 vref 0 0 sg13_hv_nmos w=20u l=2u ng=1
+Cdone done 0 5f
+
+Xdut vdd vddl 0 on sel0 sel1 sel2 clk vref25 vref done namret
+
+.control
+save v(vdd) v(vref) i(Vdd) v(done) v(vddl) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
+tran 100n $&stop_time 0 200n
+let read_at = stop_time - 1u
+meas tran idd_avg avg i(Vdd) from=$&avg_from to=$&stop_time
+meas tran vddl_run find v(vddl) at=$&read_at
+meas tran b0 find v(xdut.trim0) at=$&read_at
+meas tran b1 find v(xdut.trim1) at=$&read_at
+meas tran b2 find v(xdut.trim2) at=$&read_at
+meas tran b3 find v(xdut.trim3) at=$&read_at
+meas tran b4 find v(xdut.trim4) at=$&read_at
+meas tran b5 find v(xdut.trim5) at=$&read_at
+meas tran t_done when v(done)=0.5 rise=1
+
+* trim bits read against half of VDDL
+let vt = vddl_run/2
+let idd_on_ua = -idd_avg*1e6
+let code = (b0 gt vt) + 2*(b1 gt vt) + 4*(b2 gt vt) + 8*(b3 gt vt) + 16*(b4 gt vt) + 32*(b5 gt vt)
+let t_done_us = t_done*1e6
+print idd_on_ua code t_done_us
+wrdata cal.dat v(vdd) v(vref)
+.endc

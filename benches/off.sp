@@ -1,0 +1,62 @@
+Namret OFF current, whole circuit
+.include ../cir/namret.sp
+.include ../cir/namret_analog.sp
+.include ../cir/namret_core.sp
+
+.param vddl=1.32 vdd=3.6
+.options method=gear reltol=1e-4
+
+* one run, four cases: VDD up before VDDL (50 to 60 us), ON low from power-up (90 to 100 us),
+* after a completed calibration (210 to 230 us), VDDL up before VDD (300 to 320 us)
+Vdd vdd 0 pwl(0 0 10u {vdd} 230u {vdd} 240u 0 260u 0 270u {vdd})
+Vddl vddl 0 pwl(0 0 60u 0 70u {vddl})
+
+* pins through kit buffers, SEL = 4 for the largest branch current
+Von on_src 0 pwl(0 0 100u 0 100.1u {vddl} 180u {vddl} 180.1u 0)
+Vsel_hi sel_hi 0 {vddl}
+Vclk clk_src 0 pulse(0 {vddl} 2u 1n 1n 2u 4u)
+Xbon on on_src vddl 0 sg13g2_buf_1
+Xbs0 sel0 0 vddl 0 sg13g2_buf_1
+Xbs1 sel1 0 vddl 0 sg13g2_buf_1
+Xbs2 sel2 sel_hi vddl 0 sg13g2_buf_1
+Xbclk clk clk_src vddl 0 sg13g2_buf_1
+
+* shared reference over its line, present through the calibration
+Vr25 r25_src 0 pwl(0 2.5 180u 2.5 180.1u 0)
+Rline r25_src vref25 5k
+Cpin vref25 0 10p
+
+Xload 0 vref 0 0 sg13_hv_nmos w=20u l=2u ng=1
+Cdone done 0 5f
+
+Xdut vdd vddl 0 on sel0 sel1 sel2 clk vref25 vref done namret
+
+.control
+save i(Vdd) v(done) @n.xdut.xanalog.xcore.xbias.xm32.nsg13_hv_nmos[ids]
+tran 100n 320u 0 200n
+meas tran idd_case1 avg i(Vdd) from=50u to=60u
+meas tran idd_case2 avg i(Vdd) from=90u to=100u
+meas tran idd_case3 avg i(Vdd) from=210u to=230u
+meas tran idd_case4 avg i(Vdd) from=300u to=320u
+meas tran inj_case1 avg @n.xdut.xanalog.xcore.xbias.xm32.nsg13_hv_nmos[ids] from=50u to=60u
+meas tran inj_case2 avg @n.xdut.xanalog.xcore.xbias.xm32.nsg13_hv_nmos[ids] from=90u to=100u
+meas tran inj_case3 avg @n.xdut.xanalog.xcore.xbias.xm32.nsg13_hv_nmos[ids] from=210u to=230u
+meas tran inj_case4 avg @n.xdut.xanalog.xcore.xbias.xm32.nsg13_hv_nmos[ids] from=300u to=320u
+meas tran t_done when v(done)=0.5 rise=1
+
+* DONE must have risen before ON fell, else case 3 is no completed calibration
+let t_done_us = t_done*1e6
+let idd_off_na = -idd_case1*1e9
+let injector_na = inj_case1*1e9
+print idd_off_na injector_na
+let idd_off_na = -idd_case2*1e9
+let injector_na = inj_case2*1e9
+print idd_off_na injector_na
+let idd_off_na = -idd_case3*1e9
+let injector_na = inj_case3*1e9
+print idd_off_na injector_na t_done_us
+let idd_off_na = -idd_case4*1e9
+let injector_na = inj_case4*1e9
+print idd_off_na injector_na
+.endc
+.end
