@@ -1,0 +1,119 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work. Each row below is a fault that the reviewers showed with a
+concrete case, what was done about it, and the bench and row that now cover it. Bench names are those of
+``signoff/namret.toml``. A second reading of the plan added the cases at the end of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With ON high and VDD ramped in 1 ms, the search ends near 2.4 V, SEL 4 cannot reach its tap,
+       code 000000 is held and VREF sits about 16 % high once VDD is up.
+     - serious
+     - ``vdd_sense`` and a second ``cmp`` make SUPPLY_OK (VDD above 2.90 V against VREF25). The search
+       waits for it and restarts from 100000 if it falls before the LSB.
+     - ``cal_ramp`` at ramp_case 1 (1 ms ramp) and 2 (stall at 2.4 V for 100 us), SEL 4, rows
+       ``cal_ramp_vref`` and ``cal_ramp_t_ready`` at every corner.
+   * - 2
+     - The start-up injector runs in OFF and fights the kill switch, about 0.2 uA against a 10 nA limit.
+     - serious
+     - EN gates the injector and the READY sense, and the kill switch also holds the NMOS gates at VSS.
+     - ``off`` at fast, from power-up and after a calibration, printing ``injector_na``. ``startup`` at
+       ramp_us 0.
+   * - 3
+     - A buffer after the hv inverter in ``lsdn`` inverts READY and CMP, so every decision is inverted and
+       the code rails.
+     - serious
+     - ``lsdn`` is an hv inverter followed by a kit inverter and keeps the VDD-side polarity.
+     - ``vref_cal_tt`` at every level. ``lsdn_level`` (rows ``lsdn_low`` and ``lsdn_high``).
+   * - 4
+     - The 2.5 V level drifts past ±8 % at the fast corner with R all in rhigh.
+     - serious
+     - Part of R_0 is rppd, which lowers the current's temperature coefficient. Drift is judged at every
+       corner, the fast one included.
+     - ``drift`` at every corner and level, with ``sweep_repeat_pct`` repeating the corner's own
+       temperature.
+   * - 5
+     - The near-threshold 1.5 V stack trims weakly and misses at the crossings (ss with bcs at 0 C, ff with
+       wcs at 70 C). 1.8 V sits near the edge too.
+     - serious
+     - 1.5 V keeps its stack. A level-selected rhigh segment of R_0 moves its window to larger R.
+     - The crossing runs belong to the corner work and are not made yet (listed in ``signoff/pending``).
+       ``vref_cal`` at the three locked corners covers the window meanwhile.
+   * - 6
+     - After the search the comparator's second stage is left with its gate floating low and draws tens of
+       uA, in ON and in OFF.
+     - serious
+     - Disabled, ``cmp`` opens its tail, pulls the second-stage gate to VDD and holds its output low.
+     - ``idd_on`` from ``cal`` after DONE at every level. ``off`` after a completed calibration.
+   * - 7
+     - With VDD up and VDDL absent, the up-shifters drift high and the bias, comparators and divider run.
+     - serious
+     - Every ``lsup`` is skewed to power up with OUT low, so EN and ENC read low without VDDL.
+     - ``off`` with VDD up 50 us before VDDL, and with VDDL up before VDD.
+   * - 8
+     - A model fitted at one code and one temperature cannot hold 1 % over temperature.
+     - serious
+     - The model is fitted at 0, 27 and 70 C and at codes 0, 32 and 63 for each corner.
+     - The model bench, which comes with the Verilog-A model (not built yet, listed).
+   * - 9
+     - CI time near 300 CPU-minutes with a trim sample made of seven power-up transients.
+     - minor
+     - One power-up per search, later steps continue the same transient (``stop`` and ``resume``).
+     - The timing of one ``cal`` run and one ``trim_mc`` sample, given in ``doc/datasheet.rst``.
+   * - 10
+     - Narrow divider units and a large string current under-budget the divider and line errors.
+     - minor
+     - Units 1 um wide, string current under 1 uA at the bcs, 70 C end.
+     - ``trim_mc`` prints ``tap_ratio_pct`` (TAP against VREF25) for each sample.
+   * - 11
+     - The calibration time line missed the ON synchroniser and could end near 96 us.
+     - minor
+     - One clock cycle a bit, and ON rising with the VDD ramp in ``cal``.
+     - ``t_ready`` at every corner and level.
+   * - 12
+     - The untrimmed figure at code 100000 is not the untrimmed point.
+     - minor
+     - vref_raw_pct is read at the code of nominal R (27, and 16 for 1.5 V).
+     - ``trim_mc`` (row ``vref_raw_mc``).
+   * - 13
+     - The comparator bias gate sat inside the drawn core with no ENC port.
+     - minor
+     - The core exports PB, and each comparator has its own PMOS copy switched by ENC.
+     - LVS of the drawn core, which comes with the layout (not drawn yet, listed). ``startup`` on
+       ``namret_core`` now.
+   * - 14
+     - Without VREF25 at an ON rise the search ends at code 63 and DONE still rises.
+     - minor
+     - The datasheet states that VREF25 must be present from ON's rise until DONE.
+     - The logic bench, which comes with the model (not built yet, listed).
+   * - 15
+     - The rows bound to the extracted core would run on its schematic, because only the leaves are listed as
+       cells and the benches include the schematic of ``namret_core``.
+     - serious
+     - Once the core is drawn, ``namret_core`` becomes the listed, drawn cell and ``cal``, ``drift``,
+       ``line`` and ``startup`` simulate its extracted netlist.
+     - The layout is not drawn yet. ``signoff/pending`` lists ``vref_cal`` and ``drift`` as judged on the
+       schematic until then.
+   * - 16
+     - With ON strapped high or powered up high together with VDDL, no register sees a reset and the
+       sequencer can wake up with DONE high and no calibration.
+     - serious
+     - The ports table requires ON to be held low until VDDL is valid and for two CLK cycles after. A
+       power-on reset on VDDL is the alternative if strapping is to be allowed.
+     - A port rule, stated in ``doc/datasheet.rst``. No bench powers VDDL up with ON high.
+   * - 17
+     - SEL is captured once ON has passed its synchroniser, 4 to 12 us after the pin rises, so a change of
+       SEL in that time calibrates the wrong level.
+     - minor
+     - The ports table requires SEL to be stable from before ON rises until DONE, and says that the capture
+       follows the synchroniser.
+     - A port rule, stated in ``doc/datasheet.rst``.
