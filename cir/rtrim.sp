@@ -1,4 +1,4 @@
-* rtrim: 6-bit binary rhigh trim of the beta-multiplier resistor
+* rtrim: 6-bit binary rhigh trim of the beta-multiplier resistor (written by cir/rtrim_gen.py)
 .subckt rtrim ra vss trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 lvlb1
 
 * fixed part

@@ -138,3 +138,18 @@ def test_window_outside_data(tmp_path):
     path = tmp_path / "short.txt"
     np.savetxt(path, np.column_stack((time, vdd, time, vref)))
     assert_fails(path)
+
+
+def test_sel_and_last_window(tmp_path):
+    # SEL 4 is 2.5 V; the last 20 us of a 200 us file are 180 to 200 us, where VREF is flat
+    path = write_data(tmp_path / "sel.dat", ([0, 20, 60, 180, 200], [0, 0, 2.55, 2.45, 2.45]))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "--sel", "4.0"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "vref_err_pct = -2.000000" in result.stdout
+
+
+def test_sel_out_of_range_fails(tmp_path):
+    path = write_data(tmp_path / "sel.dat", SETTLING)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "--sel", "8"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "vref_err_pct" not in result.stdout
