@@ -5,25 +5,19 @@
 X1 inb in vddl vss sg13g2_inv_1
 
 * pull-downs
-* wide and short so that 1.08 V of gate drive at ss, 0 C beats XM3 at VDD = 3.6 V
-XM1 outb in vss vss sg13_hv_nmos w=4u l=0.45u ng=2
-* matches XM1
-XM2 out inb vss vss sg13_hv_nmos w=4u l=0.45u ng=2
+XM1 outb in vss vss sg13_hv_nmos w=4u l=0.45u ng=2    $ wide and short, 1.08 V of drive at ss, 0 C beats XM3 at 3.6 V
+XM2 out inb vss vss sg13_hv_nmos w=4u l=0.45u ng=2    $ matches XM1
 
 * cross-coupled loads
-* narrow and long, so weak against the pull-downs
-XM3 outb out vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1
-* matches XM3
-XM4 out outb vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1
+XM3 outb out vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1    $ narrow and long, weak against the pull-downs
+XM4 out outb vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1    $ matches XM3
 
 * power-up skew
-* With VDDL absent both pull-downs are off, and left alone the gate of XM3
-* drags OUT up with VDD so the latch settles high. XM6 couples OUTB to VDD
-* harder and XM5 then pulls OUT low. Neither carries current once settled.
-* 16 um2 of gate, still lifts OUTB with twice the 20 fF load on it
-XM6 vdd outb vdd vdd sg13_hv_pmos w=4u l=4u ng=1
-* minimum length for a firm pull once OUTB passes Vth
-XM5 out outb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* With VDDL absent both pull-downs are off, and the gate of XM3 drags OUT up with VDD, so the latch
+* would settle high. XM6 couples OUTB to VDD harder and XM5 then pulls OUT low. Neither carries
+* current once settled.
+XM6 vdd outb vdd vdd sg13_hv_pmos w=4u l=4u ng=1      $ 16 um2 of gate, lifts OUTB even with twice the 20 fF load
+XM5 out outb vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ minimum length, a firm pull once OUTB passes Vth
 
 * wire loads
 C1 inb vss 2f

@@ -3,7 +3,7 @@
 .subckt vdd_sense vdd sense enc vss
 
 * string, node sK sits K units above the foot
-XR29  vdd    s28    vss rhigh w=1u l=60u b=0  ; 60 um for about 1.3 uA at 3.3 V, 1 um wide for matching
+XR29  vdd    s28    vss rhigh w=1u l=60u b=0  $ 60 um for about 1.3 uA at 3.3 V, 1 um wide for matching
 XR28  s28    s27    vss rhigh w=1u l=60u b=0
 XR27  s27    s26    vss rhigh w=1u l=60u b=0
 XR26  s26    sense  vss rhigh w=1u l=60u b=0
@@ -34,7 +34,7 @@ XR2   s2     s1     vss rhigh w=1u l=60u b=0
 XR1   s1     foot   vss rhigh w=1u l=60u b=0
 
 * enable at the foot
-XMEN  foot   enc    vss  vss  sg13_hv_nmos w=4u l=0.5u ng=1   ; under 1 kOhm, 0.01 % of the ratio
+XMEN  foot   enc    vss  vss  sg13_hv_nmos w=4u l=0.5u ng=1   $ under 1 kOhm, 0.01 % of the ratio
 
 * wire load estimates
 C1 sense vss 5f

@@ -26,3 +26,14 @@ OUT up with VDD, so every shifter settled with OUT high at every corner. That wo
 and the comparators with no logic rail (the review's finding 7). A PMOS gate capacitor from OUTB to VDD
 now lifts OUTB first, and a small NMOS from OUT to VSS, gated by OUTB, pulls OUT low. Neither carries
 current once settled, and OUT stays low on 10 us and 1 ms VDD ramps with VDDL at 0 V at every corner.
+
+Bias core stayed dead on a slow ramp
+------------------------------------
+At the slow corner, with ON already high while VDD ramped in 1 ms, the core ended at 0.19 nA instead of
+1.45 uA. EN then follows VDD from 0 V, so the EN-gated pull-down never held READY low. The READY sense
+compares the branch current with a quarter of itself, which it also does at leakage-level currents, so
+READY drifted high before the loop had started and turned the injector off for good. The start-up row
+still passed, because a dead core also settles. A weak NMOS (XM34, 0.3 um by 50 um) driven by READYB now
+holds READY low from power-up until the injected loop overpowers it, and the ``startup_running`` row
+requires the core's current at the end of the start-up bench to be above 0.5 uA. The core now starts at
+every locked corner on steps and on 1 us to 1 ms ramps.
