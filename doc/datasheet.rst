@@ -85,23 +85,26 @@ sits near threshold and trims weakly. The 1.5 V level uses nearly the whole code
 Results
 -------
 
-Every figure below comes from ``signoff run signoff/namret.toml`` on the schematic, with the kit's
-junction areas and estimated wire loads. No layout is drawn yet, so no figure is from an extracted
-netlist, and the behavioural model does not exist yet.
+Every figure below comes from the CI run of ``signoff run signoff/namret.toml`` for this release, on the
+schematic with the kit's junction areas and estimated wire loads. No layout is drawn yet, so no figure is
+from an extracted netlist, and the behavioural model does not exist yet. "Worst" is over the three locked
+corners and every level unless the row names one corner.
 
-============================================  ============  ===================================  ========
-Figure                                        Limit         Worst over corners and levels        Row
-============================================  ============  ===================================  ========
-Error after calibration, whole circuit        ±3 %          -0.15 to +0.33 %                     vref_cal
-Supply at 3.0 V to VREF within 3 %            100 us        49.7 us                              t_ready
-VDD current after DONE (tt)                   3 uA          2.19 uA                              idd_on
-Error after trim, 30 mismatch samples (tt)    ±4 % (3σ)     +0.14 % mean, 0.20 % σ (2.5 V)       vref_trim_mc
-Untrimmed spread at nominal R (tt)            printed       -0.48 % mean, 0.87 % σ               vref_raw_mc
-Drift 0 to 70 C from a 27 C calibration       ±8 %          -3.1 to +6.5 % (2.5 V, fast)         drift
-Line regulation, 3.0 to 3.6 V                 3 %/V         0.47 %/V                             line
-OFF current (fast, 3.6 V, 70 C)               10 nA         1.09 nA                              idd_off
-Bias core start-up                            20 us         3.5 us (1 us ramp, tt)               startup
-============================================  ============  ===================================  ========
+==============================================  ============  =====================================  ==============
+Figure                                          Limit         Worst                                  Row
+==============================================  ============  =====================================  ==============
+Error after calibration, whole circuit          ±3 %          -0.15 to +0.33 %                       vref_cal
+Supply at 3.0 V to VREF within 3 %              100 us        49.7 us                                t_ready
+VDD current after DONE (tt)                     3 uA          2.19 uA                                idd_on
+Error after trim, 30 mismatch samples (tt)      ±4 %          1.14 % (mean + 3 sigma, 1.0 V)         vref_trim_mc
+Untrimmed error at nominal R, 30 samples (tt)   printed       -2.82 % (mean - 3 sigma, 1.0 V)        vref_raw_mc
+Drift 0 to 70 C from a 27 C calibration         ±8 %          -3.6 to +6.5 % (2.5 V, fast)           drift
+Line regulation, 3.0 to 3.6 V                   3 %/V         0.47 %/V                               line
+OFF current (fast, 3.6 V, 70 C)                 10 nA         1.09 nA                                idd_off
+Bias core start-up                              20 us         10.1 us (slow, 1 us ramp)              startup
+2.5 V level on a 1 ms or stalled ramp           ±3 %          +0.45 %                                cal_ramp_vref
+Supply at 3.0 V to VREF on those ramps          100 us        17.8 us                                cal_ramp_t_ready
+==============================================  ============  =====================================  ==============
 
 The stretch rows are missed: drift reaches +6.5 % against ±4 %, and the OFF current is 1.09 nA against
 1 nA.
@@ -117,4 +120,7 @@ Simulation cost
 
 One ``cal`` run (150 us of the whole circuit with the logic in d_cosim) takes about 70 s of CPU, and one
 ``trim_mc`` sample (a power-up, a six-step search and the readings, continued in one transient) about
-7 s. The ``cal_ramp`` run with the 1 ms ramp takes about 5.5 minutes.
+7 s. The ``cal_ramp`` run with the 1 ms ramp takes about 5.5 minutes. The whole sign-off took 12 minutes
+on 8 cores (70 CPU-minutes).
+
+The plots are drawn by ``scripts/plots.py`` from the folders of the same run.

@@ -1,9 +1,9 @@
 """Tests for scripts/cal_measure.py on piecewise-linear signals with known answers."""
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
+
+from figures import run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "cal_measure.py"
@@ -38,16 +38,7 @@ def write_data(path, vref_knots, vdd_knots=VDD_KNOTS):
 
 
 def run(path, level=1.0):
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(path), "--level", str(level),
-         "--from", "130e-6", "--to", "150e-6", "--vdd-ok", "3.0", "--band", "3"],
-        capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            figures[name] = float(value)
-    return result, figures
+    return run_script(SCRIPT, path, "--level", level, "--from", "130e-6", "--to", "150e-6", "--vdd-ok", "3.0", "--band", "3")
 
 
 def assert_fails(path):
@@ -143,13 +134,13 @@ def test_window_outside_data(tmp_path):
 def test_sel_and_last_window(tmp_path):
     # SEL 4 is 2.5 V; the last 20 us of a 200 us file are 180 to 200 us, where VREF is flat
     path = write_data(tmp_path / "sel.dat", ([0, 20, 60, 180, 200], [0, 0, 2.55, 2.45, 2.45]))
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "--sel", "4.0"], capture_output=True, text=True)
+    result, figures = run_script(SCRIPT, path, "--sel", "4.0")
     assert result.returncode == 0, result.stderr
-    assert "vref_err_pct = -2.000000" in result.stdout
+    assert abs(figures["vref_err_pct"] + 2.0) < 1e-6
 
 
 def test_sel_out_of_range_fails(tmp_path):
     path = write_data(tmp_path / "sel.dat", SETTLING)
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "--sel", "8"], capture_output=True, text=True)
+    result, figures = run_script(SCRIPT, path, "--sel", "8")
     assert result.returncode != 0
-    assert "vref_err_pct" not in result.stdout
+    assert figures == {}

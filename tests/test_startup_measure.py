@@ -1,9 +1,9 @@
 """Tests for scripts/startup_measure.py on piecewise-linear signals with known answers."""
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
+
+from figures import run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "startup_measure.py"
@@ -18,14 +18,7 @@ def write(path, vdd_knots, on_knots, current_knots, stop_us=40):
 
 
 def run(path, *extra):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "--vddl", "1.2", *extra],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            figures[name] = float(value)
-    return result, figures
+    return run_script(SCRIPT, path, "--vddl", "1.2", *extra)
 
 
 STEADY = ([0, 40], [3.3, 3.3])

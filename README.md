@@ -32,20 +32,21 @@ are in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-All figures are from `signoff run signoff/namret.toml` on the schematic (no layout is drawn yet, and the
-behavioural model is not written yet). The whole circuit, with the logic co-simulated in ngspice,
-calibrates every level at the three locked corners (tt; ss, 3.0 V, 0 C; ff, 3.6 V, 70 C).
+All figures are from the CI run of `signoff run signoff/namret.toml` for this release, on the schematic
+(no layout is drawn yet, and the behavioural model is not written yet). The whole circuit, with the logic
+co-simulated in ngspice, calibrates every level at the three locked corners (tt; ss, 3.0 V, 0 C; ff,
+3.6 V, 70 C).
 
 | Figure | Limit | Worst result | Source |
 |---|---|---|---|
 | Error after calibration, every level and corner | ±3 % | -0.15 to +0.33 % | schematic, `cal` |
 | Supply at 3.0 V to calibrated VREF | 100 us | 49.7 us | schematic, `cal` |
 | VDD current after DONE, tt | 3 uA | 2.19 uA | schematic, `cal` |
-| Error after trim over mismatch, 3 sigma, tt | ±4 % | 0.73 % | schematic, `trim_mc` |
+| Error after trim over mismatch, mean and 3 sigma, tt | ±4 % | 1.14 % | schematic, `trim_mc` |
 | Drift 0 to 70 C, 27 C calibration | ±8 % | +6.5 % | schematic, `drift` |
 | Line regulation 3.0 to 3.6 V | 3 %/V | 0.47 %/V | schematic, `line` |
 | OFF current, fast | 10 nA | 1.09 nA | schematic, `off` |
-| Bias core start-up | 20 us | 3.5 us | schematic, `startup` |
+| Bias core start-up | 20 us | 10.1 us | schematic, `startup` |
 
 What is not met or not built yet is listed in `signoff/pending`.
 
