@@ -53,14 +53,14 @@ waits two cycles and for SUPPLY_OK (VDD above 2.90 V). Each bit from the MSB is 
 cleared if VREF is below the tap. A SUPPLY_OK that falls before the LSB restarts the search. After the
 LSB, ENC falls and DONE rises, and the code is held until ON falls.
 
-=============================================  ==================
-Step                                           Time
-=============================================  ==================
-ON synchroniser, then READY (two flops)        about 4 cycles
-ENC to the first decision                      4 cycles
-six decisions                                  6 cycles
-DONE                                           1 cycle
-=============================================  ==================
+==============================================  ==================
+Step                                            Time
+==============================================  ==================
+ON rising to EN (synchroniser)                  3 clock edges
+READY rising to ENC (synchroniser)              3 clock edges
+ENC to the first decision                       4 cycles
+first to sixth decision, which raises DONE     5 cycles
+==============================================  ==================
 
 With ON rising at the start of a 10 us VDD ramp, DONE rises at 58 us (``cal`` at tt).
 
