@@ -41,19 +41,16 @@ tran 100n $&stop_time 0 200n
 let read_at = stop_time - 1u
 meas tran idd_avg avg i(Vdd) from=$&avg_from to=$&stop_time
 meas tran vddl_run find v(vddl) at=$&read_at
-meas tran b0 find v(xdut.trim0) at=$&read_at
-meas tran b1 find v(xdut.trim1) at=$&read_at
-meas tran b2 find v(xdut.trim2) at=$&read_at
-meas tran b3 find v(xdut.trim3) at=$&read_at
-meas tran b4 find v(xdut.trim4) at=$&read_at
-meas tran b5 find v(xdut.trim5) at=$&read_at
 meas tran t_done when v(done)=0.5 rise=1
+let idd_on_ua = -idd_avg*1e6
+let t_done_us = t_done*1e6
 
 * trim bits read against half of VDDL
-let vt = vddl_run/2
-let idd_on_ua = -idd_avg*1e6
-let code = (b0 gt vt) + 2*(b1 gt vt) + 4*(b2 gt vt) + 8*(b3 gt vt) + 16*(b4 gt vt) + 32*(b5 gt vt)
-let t_done_us = t_done*1e6
+let code = 0
+foreach k 0 1 2 3 4 5
+  meas tran bit find v(xdut.trim$k) at=$&read_at
+  let code = code + 2^$k*(bit gt vddl_run/2)
+end
 print idd_on_ua code t_done_us
 wrdata cal.dat v(vdd) v(vref)
 .endc

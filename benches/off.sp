@@ -34,29 +34,23 @@ Xdut vdd vddl 0 on sel0 sel1 sel2 clk vref25 vref done namret
 .control
 save i(Vdd) v(done) @n.xdut.xanalog.xcore.xbias.xm32.nsg13_hv_nmos[ids]
 tran 100n 320u 0 200n
-meas tran idd_case1 avg i(Vdd) from=50u to=60u
-meas tran idd_case2 avg i(Vdd) from=90u to=100u
-meas tran idd_case3 avg i(Vdd) from=210u to=230u
-meas tran idd_case4 avg i(Vdd) from=300u to=320u
-meas tran inj_case1 avg @n.xdut.xanalog.xcore.xbias.xm32.nsg13_hv_nmos[ids] from=50u to=60u
-meas tran inj_case2 avg @n.xdut.xanalog.xcore.xbias.xm32.nsg13_hv_nmos[ids] from=90u to=100u
-meas tran inj_case3 avg @n.xdut.xanalog.xcore.xbias.xm32.nsg13_hv_nmos[ids] from=210u to=230u
-meas tran inj_case4 avg @n.xdut.xanalog.xcore.xbias.xm32.nsg13_hv_nmos[ids] from=300u to=320u
-meas tran t_done when v(done)=0.5 rise=1
+compose window_from values 50u 90u 210u 300u
+compose window_to values 60u 100u 230u 320u
+let case = 0
+while case lt 4
+  let from = window_from[case]
+  let to = window_to[case]
+  meas tran idd_case avg i(Vdd) from=$&from to=$&to
+  meas tran inj_case avg @n.xdut.xanalog.xcore.xbias.xm32.nsg13_hv_nmos[ids] from=$&from to=$&to
+  let idd_off_na = -idd_case*1e9
+  let injector_na = inj_case*1e9
+  print idd_off_na injector_na
+  let case = case + 1
+end
 
 * DONE must have risen before ON fell, else case 3 is no completed calibration
+meas tran t_done when v(done)=0.5 rise=1
 let t_done_us = t_done*1e6
-let idd_off_na = -idd_case1*1e9
-let injector_na = inj_case1*1e9
-print idd_off_na injector_na
-let idd_off_na = -idd_case2*1e9
-let injector_na = inj_case2*1e9
-print idd_off_na injector_na
-let idd_off_na = -idd_case3*1e9
-let injector_na = inj_case3*1e9
-print idd_off_na injector_na t_done_us
-let idd_off_na = -idd_case4*1e9
-let injector_na = inj_case4*1e9
-print idd_off_na injector_na
+print t_done_us
 .endc
 .end
