@@ -3,6 +3,7 @@
 import argparse
 import sys
 import warnings
+from pathlib import Path
 
 import numpy as np
 
@@ -12,7 +13,7 @@ LEVELS = (1.0, 1.5, 1.8, 2.0, 2.5, 1.0, 1.0, 1.0)
 
 
 def fail(message):
-    print(f"cal_measure: {message}", file=sys.stderr)
+    print(f"{Path(sys.argv[0]).stem}: {message}", file=sys.stderr)
     sys.exit(1)
 
 
@@ -95,8 +96,8 @@ def main(argv=None):
         if args.sel not in range(len(LEVELS)):
             fail(f"--sel {args.sel:g} is no SEL code")
         args.level = LEVELS[int(args.sel)]
-    if args.level <= 0 or args.band <= 0:
-        fail("--level and --band must be positive")
+    if args.level <= 0 or args.band <= 0 or args.last <= 0:
+        fail("--level, --band and --last must be positive")
     if (args.start is None) != (args.stop is None):
         fail("--from and --to go together")
 
