@@ -68,7 +68,7 @@ concrete case, what was done about it, and the bench and row that now cover it. 
      - CI time near 300 CPU-minutes with a trim sample made of seven power-up transients.
      - minor
      - One power-up per search, later steps continue the same transient (``stop`` and ``resume``).
-     - The timing of one ``cal`` run and one ``trim_mc`` sample, given in ``doc/datasheet.rst``.
+     - The timing of one ``cal`` run and one ``trim_mc`` sample, given in the datasheet (Simulation cost).
    * - 10
      - Narrow divider units and a large string current under-budget the divider and line errors.
      - minor
@@ -109,11 +109,11 @@ concrete case, what was done about it, and the bench and row that now cover it. 
      - serious
      - The ports table requires ON to be held low until VDDL is valid and for two CLK cycles after. A
        power-on reset on VDDL is the alternative if strapping is to be allowed.
-     - A port rule, stated in ``doc/datasheet.rst``. No bench powers VDDL up with ON high.
+     - A port rule in the datasheet (Ports). No bench powers VDDL up with ON high.
    * - 17
      - SEL is captured once ON has passed its synchroniser, 4 to 12 us after the pin rises, so a change of
        SEL in that time calibrates the wrong level.
      - minor
      - The ports table requires SEL to be stable from before ON rises until DONE, and says that the capture
        follows the synchroniser.
-     - A port rule, stated in ``doc/datasheet.rst``.
+     - A port rule in the datasheet (Ports).
