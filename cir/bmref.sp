@@ -22,7 +22,7 @@ XM25C ng enb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1   $ small, only holds gates
 * running sense: PMOS copy against a quarter NMOS copy
 XM26 ready pb vdd vdd sg13_hv_pmos w=4u l=4u ng=1      $ copy of the branch current
 XM27 ready ng vss vss sg13_hv_nmos w=0.5u l=8u ng=1    $ a quarter of M7, so READY is high at any running current
-XM28 ready enb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 $ holds READY low in OFF, so start-up always begins there
+XM28 ready enb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 $ holds READY low in OFF
 XM29 readyb ready vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 $ small inverter, READY sits at a rail once settled
 XM30 readyb ready vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 XM34 ready readyb vss vss sg13_hv_nmos w=0.3u l=50u ng=1 $ holds READY low from power-up, weak so the injected loop overpowers it

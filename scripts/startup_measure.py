@@ -3,8 +3,6 @@
 import argparse
 import sys
 
-import numpy as np
-
 from cal_measure import band_entry_time, fail, read_columns, supply_up_time, window_average
 
 
