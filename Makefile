@@ -8,7 +8,7 @@ PYTHON    := $(VENV)/bin/python
 WRAPPER   := rtl/namret_ctrl_cosim.sv
 CTRL      := rtl/namret_ctrl.sv
 
-.PHONY: all test cal-tt signoff clean
+.PHONY: all test cal-tt signoff clean layout layout-plot crossings-blocks
 
 all: $(COSIM_LIB)
 
@@ -26,7 +26,7 @@ $(COSIM_LIB): $(WRAPPER) $(CTRL)
 # Python packages of the measurement scripts and their tests
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest klayout
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -37,6 +37,43 @@ cal-tt: $(COSIM_LIB) $(PYTHON)
 
 signoff: $(COSIM_LIB) $(PYTHON)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/namret.toml
+
+# Drawn core: Magic writes the GDS, then the resistors get the layers that Magic leaves out
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY  := $(or $(PYTHON_EXE),python3)
+CORE_GDS    := $(BUILD)/layout/namret_core.gds
+CORE_MAGIC  := $(BUILD)/layout/namret_core_magic.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/namret_core.tcl layout/rtrim.tcl layout/netlist.tcl layout/resistor_layers.py \
+	  cir/namret_core.sp cir/bmref.sp cir/refarray.sp cir/rtrim.sp
+	rm -f $(CORE_MAGIC) $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/namret_core.tcl </dev/null
+	$(KLAYOUT_PY) layout/resistor_layers.py $(CORE_MAGIC) $@
+
+layout-plot: doc/plots/namret_core_layout.png
+
+doc/plots/namret_core_layout.png: $(CORE_GDS) layout/plot.py
+	klayout -zz -rd gds=$(CORE_GDS) -rd png=$@ -r layout/plot.py
+
+# Each block's shortest bench once at the five crossings, outside CI. Every run is kept, a failing one
+# too, and the printed rows are gathered in build/crossings/summary.txt.
+CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_bcs_low_supply
+
+crossings-blocks: $(COSIM_LIB) $(PYTHON) $(CORE_GDS)
+	rm -rf $(BUILD)/crossings
+	mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in startup off lsdn_level; do \
+	    at=; [ $$bench = startup ] && at="--at ramp_us=0,1,1000"; \
+	    PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/crossings.toml $$bench --corner $$corner $$at \
+	      --out $(BUILD)/crossings/$$bench-$$corner > $(BUILD)/crossings/$$bench-$$corner.log 2>&1 \
+	      || echo "$$bench at $$corner: signoff sim exited $$?" >> $(BUILD)/crossings/summary.txt; \
+	    grep -h "^$$bench \|^row " $(BUILD)/crossings/$$bench-$$corner.log >> $(BUILD)/crossings/summary.txt || true; \
+	  done; \
+	done
+	cat $(BUILD)/crossings/summary.txt
 
 clean:
 	rm -rf $(COSIM_DIR) $(COSIM_LIB)

@@ -4,6 +4,9 @@
 .include ../cir/namret_core.sp
 
 .param sel=4 vddl=1.2 vdd=3.3
+.param lsel={sel > 4 ? 0 : sel}
+.param level={lsel == 0 ? 1.0 : lsel == 1 ? 1.5 : lsel == 2 ? 1.8 : lsel == 3 ? 2.0 : 2.5}
+.csparam level={level}
 .param s0={vddl*(floor(sel/1)%2)} s1={vddl*(floor(sel/2)%2)} s2={vddl*(floor(sel/4)%2)}
 .options method=gear reltol=1e-4
 
@@ -45,12 +48,16 @@ meas tran t_done when v(done)=0.5 rise=1
 let idd_on_ua = -idd_avg*1e6
 let t_done_us = t_done*1e6
 
+* highest VREF from ON's rise to DONE, start-up kick and trial steps
+meas tran vref_peak max v(vref) from=0 to=$&t_done
+let vref_peak_pct = 100*(vref_peak/level - 1)
+
 * trim bits read against half of VDDL
 let code = 0
 foreach k 0 1 2 3 4 5
   meas tran bit find v(xdut.trim$k) at=$&read_at
   let code = code + 2^$k*(bit gt vddl_run/2)
 end
-print idd_on_ua code t_done_us
+print idd_on_ua code t_done_us vref_peak_pct
 wrdata cal.dat v(vdd) v(vref)
 .endc

@@ -1,14 +1,14 @@
 Namret drift from a 27 C calibration, code frozen, analog side
 .control
+set corner_temp = $temp
 set search_temp=27
 .endc
 .include search.inc
 .control
 
-* fresh power-ups at the frozen code, comparators off
+* fresh power-ups at the frozen code, comparators off, first at the corner's own temperature
 set code = "$&code"
-let corner_temp = v(ntemp)[0]
-set corner_temp = "$&corner_temp"
+option temp=$corner_temp
 tran 50n 40u 0 200n
 meas tran vref_corner avg v(vref) from=35u to=40u
 set vref_corner = "$&vref_corner"
@@ -30,6 +30,7 @@ tran 50n 40u 0 200n
 meas tran vref_repeat avg v(vref) from=35u to=40u
 let sweep_repeat_pct = 100*(vref_repeat/$vref_corner - 1)
 print sweep_repeat_pct
+echo "corner_temp = $corner_temp"
 echo "code = $code"
 .endc
 .end

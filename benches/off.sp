@@ -32,7 +32,7 @@ Cdone done 0 5f
 Xdut vdd vddl 0 on sel0 sel1 sel2 clk vref25 vref done namret
 
 .control
-save i(Vdd) v(done) @n.xdut.xanalog.xcore.xbias.xm32.nsg13_hv_nmos[ids]
+save i(Vdd) v(done) v(vref)
 tran 100n 320u 0 200n
 compose window_from values 50u 90u 210u 300u
 compose window_to values 60u 100u 230u 320u
@@ -41,10 +41,8 @@ while case lt 4
   let from = window_from[case]
   let to = window_to[case]
   meas tran idd_case avg i(Vdd) from=$&from to=$&to
-  meas tran inj_case avg @n.xdut.xanalog.xcore.xbias.xm32.nsg13_hv_nmos[ids] from=$&from to=$&to
   let idd_off_na = -idd_case*1e9
-  let injector_na = inj_case*1e9
-  print idd_off_na injector_na
+  print idd_off_na
   let case = case + 1
 end
 
@@ -52,5 +50,10 @@ end
 meas tran t_done when v(done)=0.5 rise=1
 let t_done_us = t_done*1e6
 print t_done_us
+
+* VREF from ON's rise at 100 us (SEL 4) to DONE, on a supply that is already up
+meas tran vref_restart max v(vref) from=100u to=$&t_done
+let vref_restart_peak_pct = 100*(vref_restart/2.5 - 1)
+print vref_restart_peak_pct
 .endc
 .end

@@ -5,7 +5,7 @@
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
 .param level={lsel == 0 ? 1.0 : lsel == 1 ? 1.5 : lsel == 2 ? 1.8 : lsel == 3 ? 2.0 : 2.5}
-.param rawcode={lsel == 1 ? 16 : 27}
+.param rawcode={lsel == 1 ? 18 : 21}
 
 * supplies, VDD ramped in 10 us then held by a DC source the benches can alter
 Vsupply vdd vramp dc {vdd}
@@ -15,7 +15,6 @@ Vddl vddl 0 {vddl}
 * numbers for .control
 Vlevel nlevel 0 {level}
 Vrawcode nraw 0 {rawcode}
-Btemp ntemp 0 v=temper
 
 * logic-side inputs through kit buffers
 Ven en_src 0 pwl(0 0 10u 0 10.1u {vddl})
@@ -56,7 +55,7 @@ Xload 0 vref 0 0 sg13_hv_nmos w=20u l=2u ng=1
 Xdut vdd vddl 0 vref25 vref en enc t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 ready cmp supok namret_analog
 
 .control
-save v(vref) v(vdd) v(cmp) v(vddl) v(nlevel) v(nraw) v(ntemp) v(xdut.tap) v(vref25)
+save v(vref) v(vdd) v(cmp) v(vddl) v(nlevel) v(nraw) v(xdut.tap) v(vref25)
 if $?search_temp
   option temp=$search_temp
 end

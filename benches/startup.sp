@@ -1,5 +1,6 @@
 Namret bias core start-up, namret_core with a real EN shifter
 .include ../cir/namret_core.sp
+.include ../cir/lsup.sp
 
 .param ramp_us=0 vddl=1.2 vdd=3.3
 * ramp_us = 0 is ON rising at 5 us on a steady supply, otherwise ON is high as VDD ramps
@@ -18,8 +19,8 @@ Von on_src 0 pwl(0 0 {t_on} 0 {t_on + 1n} {vddl})
 Xbon on on_src vddl 0 sg13g2_buf_1
 Xshift on en enb vdd_shift vddl 0 lsup
 
-* code of nominal R (27) and the 2.5 V branch, held at VDD
-Xcore vdd 0 en enb 0 0 vdd 0 0 vdd 0 0 0 0 vdd vdd pb ready vref namret_core
+* code of nominal R (21) and the 2.5 V branch, held at VDD
+Xcore vdd 0 en enb 0 vdd 0 vdd 0 vdd 0 0 0 0 vdd pb ready vref namret_core
 Xload 0 vref 0 0 sg13_hv_nmos w=20u l=2u ng=1
 
 .control

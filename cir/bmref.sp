@@ -1,5 +1,5 @@
 * bmref: beta-multiplier current reference, 0.5 uA a branch
-.subckt bmref vdd vss en enb pb ready ra
+.subckt bmref vdd vss en enb pb ready hold ra
 
 * cascoded 1:1 PMOS mirror
 XM1 pb pb vdd vdd sg13_hv_pmos w=4u l=4u ng=1          $ Vsg near 0.83 V at 0.5 uA, long for matching
@@ -8,7 +8,7 @@ XM2 cb pb vdd vdd sg13_hv_pmos w=4u l=4u ng=1          $ matched to M1
 XM4 ng pc cb vdd sg13_hv_pmos w=4u l=2u ng=1           $ matched to M3
 
 * NMOS pair, K = 4
-XM7 ng ng vss vss sg13_hv_nmos w=2u l=8u ng=1          $ moderate inversion at 0.5 uA (Vgs near 0.79 V)
+XM7 ng ng vss vss sg13_hv_nmos w=2u l=8u ng=1          $ strong inversion, so the current goes near 1/R^2 and the trim keeps its range
 XM8A pc ng ra vss sg13_hv_nmos w=2u l=8u ng=1          $ four copies of M7 in parallel
 XM8B pc ng ra vss sg13_hv_nmos w=2u l=8u ng=1
 XM8C pc ng ra vss sg13_hv_nmos w=2u l=8u ng=1
@@ -27,14 +27,13 @@ XM29 readyb ready vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 $ small inverter, READY 
 XM30 readyb ready vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 XM34 ready readyb vss vss sg13_hv_nmos w=0.3u l=50u ng=1 $ holds READY low from power-up, weak so the injected loop overpowers it
 
+* VREF clamp release, slow so the array sees PB only once the loop has settled
+XM35 hold ready vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1   $ holds the clamp on until READY
+XM36 hold ready vss vss sg13_hv_nmos w=0.3u l=50u ng=1    $ weak, sets the release delay with XM37
+XM37 vss hold vss vss sg13_hv_nmos w=5u l=5u ng=1         $ gate capacitor of the delay
+
 * start-up injector, gated by EN so that it is dead in OFF
 XM31 pc readyb inj vss sg13_hv_nmos w=0.5u l=2u ng=1   $ pulls the cascode gate down until READY rises, weak to limit the kick
 XM32 inj en vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1    $ EN gate, opens the injector in OFF
 
-* wire loads
-Cwpb pb vss 5f
-Cwpc pc vss 3f
-Cwng ng vss 3f
-Cwra ra vss 3f
-Cwready ready vss 3f
 .ends bmref

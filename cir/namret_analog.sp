@@ -19,13 +19,14 @@ Xls_l4 lvl4 lvl_h4 lvlb_h4 vdd vddl vss lsup
 
 * core
 Xcore vdd vss en_h enb_h trimb_h0 trimb_h1 trimb_h2 trimb_h3 trimb_h4 trimb_h5
-+ lvl_h0 lvl_h1 lvl_h2 lvl_h3 lvl_h4 lvlb_h1 pb ready_h vref namret_core
++ lvl_h0 lvl_h1 lvl_h2 lvl_h3 lvl_h4 pb ready_h vref_core namret_core
+Xsw vref_core vref enc_h encb_h vdd vss vrefsw
 
 * calibration-only blocks
 Xdiv vref25 tap enc_h encb_h lvl_h0 lvl_h1 lvl_h2 lvl_h3 lvl_h4
 + lvlb_h0 lvlb_h1 lvlb_h2 lvlb_h3 lvlb_h4 vdd vss rdiv
 Xsense vdd sense enc_h vss vdd_sense
-Xcmp_ref vref tap cmp_h enc_h encb_h pb vdd vss cmp
+Xcmp_ref vref_core tap cmp_h enc_h encb_h pb vdd vss cmp
 Xcmp_sup sense vref25 supok_h enc_h encb_h pb vdd vss cmp
 
 * down-shifters

@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed before any design work. Each row below is a fault that the reviewers showed with a
 concrete case, what was done about it, and the bench and row that now cover it. Bench names are those of
-``signoff/namret.toml``. A second reading of the plan added the cases at the end of the table.
+``signoff/namret.toml``. A second reading of the plan added rows 15 to 17, and the review of the first cut
+rows 18 to 24.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +27,9 @@ concrete case, what was done about it, and the bench and row that now cover it. 
      - The start-up injector runs in OFF and fights the kill switch, about 0.2 uA against a 10 nA limit.
      - serious
      - EN gates the injector and the READY sense, and the kill switch also holds the NMOS gates at VSS.
-     - ``off`` at fast, from power-up and after a calibration, printing ``injector_na``. ``startup`` at
-       ramp_us 0.
+     - ``off`` at fast, from power-up and after a calibration (``idd_off``). ``startup`` at ramp_us 0.
+       The injector's own current was printed while the core was schematic; the extracted core renumbers
+       its devices, so the bench now reads the whole VDD current only.
    * - 3
      - A buffer after the hv inverter in ``lsdn`` inverts READY and CMP, so every decision is inverted and
        the code rails.
@@ -45,9 +47,10 @@ concrete case, what was done about it, and the bench and row that now cover it. 
      - The near-threshold 1.5 V stack trims weakly and misses at the crossings (ss with bcs at 0 C, ff with
        wcs at 70 C). 1.8 V sits near the edge too.
      - serious
-     - 1.5 V keeps its stack. A level-selected rhigh segment of R_0 moves its window to larger R.
-     - The crossing runs belong to the corner work and are not made yet (listed in ``signoff/pending``).
-       ``vref_cal`` at the three locked corners covers the window meanwhile.
+     - First kept the stack with a level-selected segment of R_0. That still ran out at the crossings
+       (row 19), so 1.5 V moved to the triode/saturation pair and the segment went.
+     - ``signoff/crossings.toml`` (``vref_trim``, ``code_low``, ``code_high`` at every level), and
+       ``code_low`` and ``code_high`` in ``signoff/namret.toml``.
    * - 6
      - After the search the comparator's second stage is left with its gate floating low and draws tens of
        uA, in ON and in OFF.
@@ -82,14 +85,14 @@ concrete case, what was done about it, and the bench and row that now cover it. 
    * - 12
      - The untrimmed figure at code 100000 is not the untrimmed point.
      - minor
-     - vref_raw_pct is read at the code of nominal R (27, and 16 for 1.5 V).
+     - vref_raw_pct is read at the code of nominal R at tt (21, and 18 for 1.5 V).
      - ``trim_mc`` (row ``vref_raw_mc``).
    * - 13
      - The comparator bias gate sat inside the drawn core with no ENC port.
      - minor
      - The core exports PB, and each comparator has its own PMOS copy switched by ENC.
-     - LVS of the drawn core, which comes with the layout (not drawn yet, listed). ``startup`` on
-       ``namret_core`` now.
+     - LVS of the drawn core in ``signoff/namret_core.toml`` matches PB as a port of ``namret_core`` and
+       finds no ENC inside it. ``core_startup`` on the extracted core.
    * - 14
      - Without VREF25 at an ON rise the search ends at code 63 and DONE still rises.
      - minor
@@ -101,8 +104,8 @@ concrete case, what was done about it, and the bench and row that now cover it. 
      - serious
      - Once the core is drawn, ``namret_core`` becomes the listed, drawn cell and ``cal``, ``drift``,
        ``line`` and ``startup`` simulate its extracted netlist.
-     - The layout is not drawn yet. ``signoff/pending`` lists ``vref_cal`` and ``drift`` as judged on the
-       schematic until then.
+     - Done. ``namret_core`` is the listed, drawn cell of ``signoff/namret.toml`` and
+       ``signoff/crossings.toml``, and each run folder's ``cells.spice`` holds its extracted netlist.
    * - 16
      - With ON strapped high or powered up high together with VDDL, no register sees a reset and the
        sequencer can wake up with DONE high and no calibration.
@@ -117,3 +120,51 @@ concrete case, what was done about it, and the bench and row that now cover it. 
      - The ports table requires SEL to be stable from before ON rises until DONE, and says that the capture
        follows the synchroniser.
      - A port rule in the datasheet (Ports).
+   * - 18
+     - The trim window runs out where the MOS and resistor corners cross. At ss with bcs resistors, 3.0 V,
+       0 C, SEL 1 ended at code 63 and +4.69 %, and at ff with wcs, 3.6 V, 70 C at code 0 and -8.10 %.
+     - serious
+     - The fixed part of R is all rppd (four 100 um strips, 104 kOhm), which spreads ±10 % against the
+       ±25 % of rhigh, and the units are 2.6 um long. Codes now run from 5 to 55 over the locked corners
+       and the crossings.
+     - ``signoff/crossings.toml`` at the four crossings and fast, hot at 3.0 V (``vref_trim``,
+       ``code_low``, ``code_high``). ``code_low`` and ``code_high`` at the locked corners.
+   * - 19
+     - The near-threshold 1.5 V stack moves by only about 9 % of its level over the whole code range, and 13
+       of 30 mismatch samples at fast ended at code 0.
+     - serious
+     - 1.5 V is a triode/saturation pair (1 um by 15 um each), which trims by its overdrive. Its drift is
+       +8.7 % at fast against ±8 %, after three recorded attempts (design failures).
+     - ``code_mc_1v5``: 30 samples at SEL 1 at slow and fast, none at code 0 or 63. ``drift`` at SEL 1,
+       listed as unmet in ``signoff/pending``.
+   * - 20
+     - The drift bench took the corner's temperature after the search had set 27 C, so its repeated point
+       was at 27 C at every corner and checked nothing.
+     - serious
+     - The bench reads the corner's temperature from ``$temp`` before the search changes it, and prints it
+       as ``corner_temp``.
+     - ``drift`` (``sweep_repeat_pct`` and ``corner_temp`` in every run).
+   * - 21
+     - VREF peaked at 1.4957 V (+49.6 %) at SEL 0 for about 0.5 us after EN, and again at each rise of ON.
+     - serious
+     - The VREF clamp is released by HOLD about 0.25 us after READY, once the bias loop has passed its
+       overshoot (XM35 to XM37 in ``bmref``).
+     - ``vref_peak`` in ``cal`` at every corner and level, and ``vref_restart_peak`` in ``off`` at fast.
+   * - 22
+     - A one-code step at SEL 4 at slow takes 3.98 us of the 4 us period to reach CMP, and CMP is sampled
+       unsynchronised.
+     - minor
+     - Not fixed yet. It comes with the logic's timing and a decision-time bench.
+     - Listed in ``signoff/pending`` (``decision_margin``).
+   * - 23
+     - A supply dip during the last two decisions leaves a wrong code with DONE high, because SUPPLY_OK
+       reaches the sequencer two clocks late.
+     - minor
+     - Not fixed yet. It comes with the logic bench.
+     - Listed in ``signoff/pending`` (``supply_ok_at_done``).
+   * - 24
+     - At 3.6 V, 80 to 88 hv devices exceed the models' 3.0 V VGS, VGD and VDS maxima by up to 0.6 V.
+     - minor
+     - Not written down yet. The datasheet's ratings will give the count and the worst values of a named
+       run.
+     - Listed in ``signoff/pending`` (``overvoltage_ratings``).

@@ -41,3 +41,49 @@ settles. A weak NMOS (XM34, 0.3 um by 50 um) driven by READYB now holds READY lo
 injected loop overpowers it, and the ``startup_running`` row requires the core's current at the end of
 the start-up bench to be above 0.5 uA. The core now starts at every locked corner on steps and on 1 us to
 1 ms ramps.
+
+Trim window ran out where MOS and resistor corners cross
+--------------------------------------------------------
+With R mostly rhigh, the first cut's trim search ended at code 0 or 63 at the crossings (ss MOS with bcs
+resistors, ff MOS with wcs resistors) and missed ±3 % there at the 1.5 V and 2.5 V levels. The fixed part
+scaled with the units in the rhigh corner models, so the resistor corner moved the current by about -36 to
++78 % on top of the MOS corner. The fixed part is now 104 kOhm of rppd (four 100 um strips), which spreads
+±10 % instead of ±25 %, and the units are 2.6 um long (about 3.9 kOhm). The level-selected 1.5 V segment
+is gone. At the three locked corners and the five crossings, every level now calibrates between codes 5
+and 55 and within -0.2 to +0.7 % (``signoff sim signoff/crossings.toml trim_mc`` and
+``signoff/namret.toml trim_mc``, no mismatch, schematic).
+
+VREF kicked at every start
+--------------------------
+At each rise of EN the injector pulls PC to about 0.2 V, so PB undershoots to 1.94 V against its final
+2.48 V for about 0.5 us and M24 pours several times its current into the lightly loaded VREF (+49.6 % at
+SEL 0 in ``cal`` at tt). Gating the VREF clamp with READYB alone still left +31.7 %, because READY rises
+within 40 ns of EN, long before PB has recovered. A weaker injector (XM31 at 0.5 um by 20 um, then 0.3 um
+by 60 um) gave +16.5 and +15.5 % of level in a start-up deck at tt, since the loop's own regeneration
+overshoots as well. The clamp's gate is now HOLD, which XM35, XM36 and XM37 release about 0.25 us after
+READY, once the loop has passed its overshoot. In the same deck VREF then peaks 3.4 to 3.9 % above its
+final value at tt, slow and fast, and the ``vref_peak`` row of ``cal`` reads 2.3 to 4.0 % at tt. The
+search's own trial steps are now the larger part, for example +9.5 % at SEL 4 after a rise of ON in the
+OFF bench at fast, where the first trial below the final code is 16 against a final 28.
+
+1.5 V triode/saturation pair drifts past ±8 %
+---------------------------------------------
+The 1.5 V level moved from its near-threshold stack to the triode/saturation pair, which trims well (codes
+6 to 47 over the corners and crossings) but carries about 0.8 V of overdrive above one threshold. It drifts
+-4.4 to +8.7 % at fast and +8.1 % at tt from a 27 C calibration, against ±8 %. The other four levels stay
+within -2.5 to +5.0 %. Three attempts, each with ``signoff sim ... drift --corner fast --at sel=1``
+(schematic, no mismatch), and the trim search at every corner and crossing:
+
+1. Fixed part all rppd (104 kOhm) with 2.6 um units, pair at 1 um by 15 um: +8.7 % at fast, window codes
+   5 to 55. This is the design kept.
+2. Bias pair M7 and M8 four times wider (8 um by 8 um), units 3 um, stacks about twice as long: +8.5 %
+   at fast. The window then reached code 63 at the 1.8 V level at ss/bcs, 0 C.
+3. Six rppd strips (156 kOhm) with 2.2 um units, so that less of R is rhigh at the calibrated code: +7.1 %
+   at fast, but the window no longer covers the crossings (code 0 and -4.8 % at 1.5 V, ff/wcs, 0 C, code
+   63 at 1.8 V, ss/bcs, 0 C).
+
+A fourth run put M7 and M8 in weak inversion (40 um by 2 um) with 78 kOhm of rppd: +8.3 %, with the
+1.5 V level at code 1 at ff/wcs, 0 C. Across these runs the drift follows the share of rhigh in R at the
+calibrated code far more than the inversion level of the bias pair, and the window that the crossings need
+keeps that share near 40 %. A body-biased split of the pair (2 um by 4 um over 1 um by 30 um) gave +8.8 %.
+The drift row at 1.5 V stays listed as unmet with its best figure.
