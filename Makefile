@@ -14,14 +14,16 @@ all: $(COSIM_LIB)
 
 # vlnggen names its library after the first source ending in .v, so the
 # wrapper goes in under that name. Verilator reads both as SystemVerilog.
-# ngspice exits 0 even when Verilator fails, and the copy catches that.
+# ngspice exits 0 even when Verilator fails, and the copy catches that. The library is replaced by a
+# rename, so that a simulation still running keeps the copy it loaded.
 $(COSIM_LIB): $(WRAPPER) $(CTRL)
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
 	ln -s $(abspath $(WRAPPER)) $(COSIM_DIR)/namret_ctrl_cosim.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module namret_ctrl_cosim \
 	  namret_ctrl_cosim.v $(abspath $(CTRL))
-	cp $(COSIM_DIR)/namret_ctrl_cosim.so $@
+	cp $(COSIM_DIR)/namret_ctrl_cosim.so $@.new
+	mv $@.new $@
 
 # Python packages of the measurement scripts and their tests
 $(PYTHON):

@@ -5,7 +5,7 @@
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
 .param level={lsel == 0 ? 1.0 : lsel == 1 ? 1.5 : lsel == 2 ? 1.8 : lsel == 3 ? 2.0 : 2.5}
-.param rawcode={lsel == 1 ? 18 : 21}
+.param rawcode={lsel == 1 ? 27 : 21}
 
 * supplies, VDD ramped in 10 us then held by a DC source the benches can alter
 Vsupply vdd vramp dc {vdd}

@@ -8,10 +8,13 @@ XM14 vref vref n0 vss sg13_hv_nmos w=1u l=3.4u ng=1    $ saturated, L sets 1.0 V
 XM15 n0 vref s0 vss sg13_hv_nmos w=1u l=3.4u ng=1      $ triode, same gate
 XM9 s0 lvl0 vss vss sg13_hv_nmos w=2u l=0.5u ng=1     $ select, drop trimmed out
 
-* 1.5 V: triode/saturation pair
-XM16 vref vref n1 vss sg13_hv_nmos w=1u l=2u ng=1
-XM17 n1 vref r1 vss sg13_hv_nmos w=1u l=2u ng=1
-XR16A r1 r1b vss rhigh w=1u l=90u b=0
+* 1.5 V: triode/saturation pair over an rhigh drop
+* R16 takes about half a volt of the level from the pair, whose overdrive alone drifted +8.7 %. Its drop
+* still rises by about 1900 ppm/K, since the bias current goes as 1/(mu R^2), and is the larger part of
+* this level's drift.
+XM16 vref vref n1 vss sg13_hv_nmos w=1u l=2u ng=1      $ saturated
+XM17 n1 vref r1 vss sg13_hv_nmos w=1u l=2u ng=1        $ triode, same gate
+XR16A r1 r1b vss rhigh w=1u l=90u b=0                  $ 360 um in four strips beside the trim units
 XR16B r1b r1c vss rhigh w=1u l=90u b=0
 XR16C r1c r1d vss rhigh w=1u l=90u b=0
 XR16D r1d s1 vss rhigh w=1u l=90u b=0

@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before any design work. Each row below is a fault that the reviewers showed with a
 concrete case, what was done about it, and the bench and row that now cover it. Bench names are those of
 ``signoff/namret.toml``. A second reading of the plan added rows 15 to 17, and the review of the first cut
-rows 18 to 24.
+rows 18 to 24. Two later changes of structure, the degenerated 1.5 V branch and the VREF pin switch, had
+their own review, whose findings are rows 25 to 33.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +86,7 @@ rows 18 to 24.
    * - 12
      - The untrimmed figure at code 100000 is not the untrimmed point.
      - minor
-     - vref_raw_pct is read at the code of nominal R at tt (21, and 18 for 1.5 V).
+     - vref_raw_pct is read at the code of nominal R at tt (21, and 27 for 1.5 V).
      - ``trim_mc`` (row ``vref_raw_mc``).
    * - 13
      - The comparator bias gate sat inside the drawn core with no ENC port.
@@ -133,10 +134,11 @@ rows 18 to 24.
      - The near-threshold 1.5 V stack moves by only about 9 % of its level over the whole code range, and 13
        of 30 mismatch samples at fast ended at code 0.
      - serious
-     - 1.5 V is a triode/saturation pair (1 um by 15 um each), which trims by its overdrive. Its drift is
-       +8.7 % at fast against ±8 %, after three recorded attempts (design failures).
-     - ``code_mc_1v5``: 30 samples at SEL 1 at slow and fast, none at code 0 or 63. ``drift`` at SEL 1,
-       listed as unmet in ``signoff/pending``.
+     - 1.5 V is a triode/saturation pair (1 um by 2 um each) over 360 um of rhigh, which trims by its
+       overdrive and by the resistor's drop. The pure pair drifted +8.7 % at fast (design failures); the
+       degenerated pair drifts at most +4.9 % over the corners and crossings.
+     - ``code_mc_1v5``: 30 samples at SEL 1 at slow and fast, none at code 0 or 63. ``drift`` at SEL 1 in
+       both configurations.
    * - 20
      - The drift bench took the corner's temperature after the search had set 27 C, so its repeated point
        was at 27 C at every corner and checked nothing.
@@ -148,8 +150,11 @@ rows 18 to 24.
      - VREF peaked at 1.4957 V (+49.6 %) at SEL 0 for about 0.5 us after EN, and again at each rise of ON.
      - serious
      - The VREF clamp is released by HOLD about 0.25 us after READY, once the bias loop has passed its
-       overshoot (XM35 to XM37 in ``bmref``).
-     - ``vref_peak`` in ``cal`` at every corner and level, and ``vref_restart_peak`` in ``off`` at fast.
+       overshoot (XM35 to XM37 in ``bmref``). The search's trial steps then still reached the pin (up to
+       +23.6 %), so ``vrefsw`` opens the pin from the core and holds it low from EN's rise until the
+       search ends.
+     - ``vref_peak`` in ``cal`` at every corner and level, and at SEL 0 and 4 at the crossings.
+       ``vref_restart_peak`` in ``off`` at fast.
    * - 22
      - A one-code step at SEL 4 at slow takes 3.98 us of the 4 us period to reach CMP, and CMP is sampled
        unsynchronised.
@@ -167,4 +172,60 @@ rows 18 to 24.
      - minor
      - Not written down yet. The datasheet's ratings will give the count and the worst values of a named
        run.
+     - Listed in ``signoff/pending`` (``overvoltage_ratings``).
+   * - 25
+     - One code moves the 1.5 V level by 1.0 to 1.9 % of level against 0.33 to 0.78 % for the other
+       levels, so its quantisation alone can take +1.9 %.
+     - minor
+     - Kept. The level uses codes 21 to 37 over the corners and crossings, and a shorter R16 would give back
+       drift. The trimmed error stays within 0.8 % without mismatch and 2.2 % at 3 sigma at tt.
+     - ``trim_mc`` and ``vref_trim_mc`` at SEL 1. The model's quantisation sweep (listed with the model).
+   * - 26
+     - The drop across R16 does not track a resistor ratio. The bias pair is in strong inversion, so the
+       current goes as 1/(mu R^2) and I*R16 rises by about 1900 ppm/K, 41.7 mV of the level's 72 mV drift
+       at tt.
+     - minor
+     - The comment and the docs say so. Drift stays within -2.7 to +4.9 %, inside ±8 % and outside the
+       ±4 % stretch.
+     - ``drift`` at SEL 1 at the locked corners and the crossings.
+   * - 27
+     - The untrimmed 1.5 V figure was read at code 18, the old pair's nominal code, and showed +17 %.
+     - minor
+     - ``rawcode`` is 27 for SEL 1, its code at tt.
+     - ``trim_mc`` (``vref_raw_mc``).
+   * - 28
+     - At ss with bcs resistors, 70 C, VREF reached +12.3 % at SEL 0 before DONE, because the pin took the
+       kick and then held the start code's value, which sits about 9 % high there, through the search.
+     - minor
+     - ENC now rises with EN, and the pin switch holds VREF low from then until the search ends.
+     - ``vref_peak`` in ``signoff/crossings.toml`` at SEL 0 and 4 at every crossing.
+   * - 29
+     - VREF was not valid when DONE rose. ENC fell and DONE rose on one edge, so the pin closed onto the
+       core at DONE (-7.1 % at tt, SEL 1, and -18.3 % at ff with wcs resistors, SEL 4).
+     - minor
+     - DONE rises one cycle after ENC falls, once the pin has settled.
+     - ``vref_peak`` and ``t_ready`` in ``cal``. The logic bench checks the order (listed with the logic).
+   * - 30
+     - The pin floated for about 36 us during the search, held only by the load's gate charge.
+     - note
+     - XM3 in ``vrefsw`` holds the pin low while the switch is open. The datasheet says that VREF is low
+       from ON's rise until DONE and may drive only a gate.
+     - ``vref_peak`` in ``cal``. A port rule in the datasheet.
+   * - 31
+     - The pin switch is in neither the specification's block list nor the drawn core, and the comparator's
+       gate is now on the core's side of it.
+     - note
+     - ``vrefsw`` stays schematic, as the comparator does, and the datasheet says so. Enabling the
+       comparators moves the core's VREF by under 0.001 %.
+     - The README's and datasheet's source column.
+   * - 32
+     - The docs and pending rows still described the pure 1.5 V pair and its unmet drift.
+     - minor
+     - Rewritten with the degenerated pair's figures.
+     - This table, the design failures and the datasheet.
+   * - 33
+     - The switch adds devices past the hv models' 1.6 V VSB and VDB maxima (NMOS body at VSS under 2.5 V,
+       PMOS well at 3.6 V over 1.0 V).
+     - note
+     - The ratings' over-voltage count takes in junction voltages as well.
      - Listed in ``signoff/pending`` (``overvoltage_ratings``).

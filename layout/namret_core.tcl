@@ -86,9 +86,9 @@ proc trim_nets {} {
     error "trim_nets: namret_core has no rtrim"
 }
 
-# MOS devices of every core block but the trim array, on the core's nets.
+# Devices of the given models in every core block but the trim array, on the core's nets.
 # Keys are block/device (bmref/xm1), and inner nets become instance.net.
-proc core_devices {} {
+proc core_devices {{models {sg13_hv_nmos sg13_hv_pmos}}} {
     set devices [dict create]
     dict for {instance block} [core_blocks] {
         set model [dict get $block model]
@@ -101,8 +101,12 @@ proc core_devices {} {
             dict set map $port $net
         }
         dict for {name device} [netlist_devices $path $model] {
-            if {[dict get $device model] ni {sg13_hv_nmos sg13_hv_pmos}} {
-                error "core_devices: $model $name is a [dict get $device model], not an sg13_hv MOS"
+            set kind [dict get $device model]
+            if {$kind ni {sg13_hv_nmos sg13_hv_pmos rhigh}} {
+                error "core_devices: $model $name is a $kind, neither an sg13_hv MOS nor a rhigh"
+            }
+            if {$kind ni $models} {
+                continue
             }
             set nets {}
             foreach node [dict get $device nodes] {
@@ -113,6 +117,29 @@ proc core_devices {} {
         }
     }
     return $devices
+}
+
+# The core blocks' rhigh resistors as one series chain of equal straight strips, in netlist order.
+# Returns {size {model w l} nets {first ... last}}.
+proc resistor_chain {} {
+    set nets {}
+    set size ""
+    dict for {key device} [core_devices rhigh] {
+        lassign [dict get $device nodes] first second
+        set this [list rhigh [dict get $device w] [dict get $device l]]
+        if {$size eq ""} {
+            set size $this
+            lappend nets $first
+        }
+        if {$first ne [lindex $nets end] || $this ne $size || [dict get $device b] != 0} {
+            error "resistor_chain: $key breaks the series chain of equal straight rhigh strips"
+        }
+        lappend nets $second
+    }
+    if {$size eq ""} {
+        error "resistor_chain: no rhigh in the core blocks"
+    }
+    return [dict create size $size nets $nets]
 }
 
 # Nets of the MOS part that leave it: core ports and the trim array's nets
@@ -275,8 +302,8 @@ proc bias_rows {devices width} {
 # Cell namret_bias: every MOS device of the core in rows, gates up, drains and sources down.
 # A channel of M3 tracks lies above each row (upper half: drains, sources and tie of the row
 # above; lower half: gates of the row below), M2 stubs reach the tracks, and M4 spines on
-# the right join a net's tracks. Each port's spine ends at the top edge, and the nets in
-# exits also at the bottom edge. Width is the cell's target width.
+# the right join a net's tracks. Each port's spine ends at the top edge, and the spines of
+# the nets in exits, inner nets too, at the bottom edge. Width is the cell's target width.
 # Returns {pins {net {layer x y}} exits {net {layer x y}} box {x0 y0 x1 y1}}.
 proc draw_bias {width exits} {
     global wire pitch clearance tap_gap unit_gap well_margin
@@ -392,13 +419,13 @@ proc draw_bias {width exits} {
         lappend reach($channel,$half,$net) $x
     }
 
-    # spines: nets with several tracks, then every port
+    # spines: inner nets with several tracks or an exit, then every port
     foreach key [array names reach] {
         lappend tracks_of([lindex [split $key ,] 2]) $key
     }
     set order {}
     foreach net [lsort -dictionary [array names tracks_of]] {
-        if {[llength $tracks_of($net)] > 1 && $net ni $ports} {
+        if {$net ni $ports && ([llength $tracks_of($net)] > 1 || $net in $exits)} {
             lappend order $net
         }
     }
@@ -493,7 +520,71 @@ proc cell_pins {cell names} {
     return $pins
 }
 
-# Top cell: the trim array under the bias part, the nets they share running between them
+# Cell namret_rchain: the resistor chain as one row of upright rhigh strips, drawn like the trim
+# units, with a shorted dummy at each end. The chain starts up its first strip and snakes on.
+# Returns {ends {net {x y}} tie {x y} bottom Y box {x0 y0 x1 y1}}: the Metal1 points of the two
+# end nets off the strips' ends, the Metal2 point of the dummies under the row, and the row's
+# lower edge.
+proc draw_chain {chain} {
+    global wire
+
+    lassign [dict get $chain size] model width length
+    set nets [dict get $chain nets]
+    set count [expr {[llength $nets] - 1}]
+    set strips [expr {$count + 2}]
+
+    cellname create namret_rchain
+    load namret_rchain
+    lassign [rtrim::place $model [list w $width l $length nx $strips bar 0 guard 0 vias 0 doports 0 snake 0 m 1] \
+                 chain_row 0 0] - row_left row_bottom row_right row_top
+    set pitch [expr {($row_right - $row_left - $width) / ($strips - 1)}]
+    set x0 [expr {$row_left + $width / 2.0}]
+    set x_last [expr {$x0 + ($strips - 1) * $pitch}]
+    set head 0.15
+    set pad 0.145
+    set bottom [expr {$row_bottom + $head}]
+    set top [expr {$row_top - $head}]
+    set across [expr {$width / 2.0 - 0.02}]
+    set below [expr {$bottom - 1.0}]
+    set strap [expr {$below - 1.0}]
+
+    # series links, alternately on the top and bottom heads
+    for {set node 1} {$node < $count} {incr node} {
+        set y [expr {$node % 2 ? $top : $bottom}]
+        set x [expr {$x0 + $node * $pitch}]
+        rect m1 [expr {$x - $across}] [expr {$y - $pad}] [expr {$x + $pitch + $across}] [expr {$y + $pad}]
+    }
+
+    # end stubs away from the row
+    set ends [dict create]
+    foreach node [list 0 $count] {
+        set x [expr {$x0 + max($node, 1) * $pitch}]
+        if {$node % 2} {
+            rect m1 [expr {$x - $wire / 2.0}] $top [expr {$x + $wire / 2.0}] [expr {$top + 1.0}]
+            dict set ends [lindex $nets $node] [list $x [expr {$top + 1.0}]]
+        } else {
+            rect m1 [expr {$x - $wire / 2.0}] $below [expr {$x + $wire / 2.0}] $bottom
+            dict set ends [lindex $nets $node] [list $x $below]
+        }
+    }
+
+    # dummies shorted and joined under the row
+    foreach x [list $x0 $x_last] {
+        rect m1 [expr {$x - $across}] [expr {$bottom - $pad}] [expr {$x + $across}] [expr {$top + $pad}]
+        rect m1 [expr {$x - $wire / 2.0}] $below [expr {$x + $wire / 2.0}] $bottom
+        square via1 $x $below
+        rect m2 [expr {$x - $wire / 2.0}] $strap [expr {$x + $wire / 2.0}] $below
+    }
+    rect m2 [expr {$x0 - $wire / 2.0}] [expr {$strap - $wire / 2.0}] [expr {$x_last + $wire / 2.0}] [expr {$strap + $wire / 2.0}]
+
+    select top cell
+    set box [box values]
+    select clear
+    return [dict create ends $ends tie [list $x0 $strap] bottom $row_bottom box $box]
+}
+
+# Top cell: the trim array under the bias part, the resistor chain right of both with its strips
+# level with the trim units, and the nets they share running between them
 proc draw_core {} {
     global wire pitch block_gap root
 
@@ -504,8 +595,13 @@ proc draw_core {} {
     set trim_pins [cell_pins rtrim $trim_ports]
     select top cell
     lassign [box values] trim_x0 trim_y0 trim_x1 trim_y1
+    select cell trim_row
+    set units_bottom [lindex [box values] 1]
+    select clear
 
-    set bias [draw_bias [expr {$trim_x1 - $trim_x0}] [trim_nets]]
+    set chain [draw_chain [resistor_chain]]
+    set chain_ends [dict get $chain ends]
+    set bias [draw_bias [expr {$trim_x1 - $trim_x0}] [concat [trim_nets] [dict keys $chain_ends]]]
     lassign [dict get $bias box] bias_x0 bias_y0 bias_x1 bias_y1
 
     load namret_core
@@ -516,13 +612,30 @@ proc draw_core {} {
     set trim_y [expr {$bias_y0 - 2.0 * $block_gap - $levels * $pitch - $trim_y1}]
     box values 0 0 0 0
     getcell rtrim child 0 0 parent [um $trim_x] [um $trim_y]
+    lassign [dict get $chain box] chain_x0
+    set chain_x [expr {max($bias_x1, $trim_x + $trim_x1) + $block_gap - $chain_x0}]
+    set chain_y [expr {$trim_y + $units_bottom - [dict get $chain bottom]}]
+    box values 0 0 0 0
+    getcell namret_rchain child 0 0 parent [um $chain_x] [um $chain_y]
 
-    # shared nets: down from the bias part, across, and down to the trim array's pin
-    set level [expr {$bias_y0 - $block_gap}]
+    # pins of the shared nets: the trim array's, then the chain's ends
+    set targets {}
     foreach port $trim_ports net [trim_nets] {
         lassign [dict get $trim_pins $port] layer x y landing
-        set x [expr {$x + $trim_x}]
-        set y [expr {$y + $trim_y}]
+        lappend targets [list $net $layer [expr {$x + $trim_x}] [expr {$y + $trim_y}] $landing]
+    }
+    dict for {net end} $chain_ends {
+        if {![dict exists $bias exits $net]} {
+            error "draw_core: the chain's end $net reaches no MOS device"
+        }
+        lassign $end x y
+        lappend targets [list $net metal1 [expr {$x + $chain_x}] [expr {$y + $chain_y}] metal1]
+    }
+
+    # shared nets: down from the bias part, across, and down or up to the pin
+    set level [expr {$bias_y0 - $block_gap}]
+    foreach target $targets {
+        lassign $target net layer x y landing
         if {[dict exists $bias exits $net]} {
             lassign [dict get $bias exits $net] - exit_x exit_y
             rect m4 [expr {$exit_x - $wire / 2.0}] $exit_y [expr {$exit_x + $wire / 2.0}] $level
@@ -539,6 +652,16 @@ proc draw_core {} {
             set pins($net) [list $layer $x $y]
         }
     }
+
+    # chain dummies to the trim array's vss pin in Metal2
+    lassign [dict get $trim_pins vss] - vss_x vss_y
+    set vss_x [expr {$vss_x + $trim_x}]
+    set vss_y [expr {$vss_y + $trim_y}]
+    lassign [dict get $chain tie] tie_x tie_y
+    set tie_x [expr {$tie_x + $chain_x}]
+    set tie_y [expr {$tie_y + $chain_y}]
+    rect m2 $vss_x [expr {$vss_y - $wire / 2.0}] [expr {$tie_x + $wire / 2.0}] [expr {$vss_y + $wire / 2.0}]
+    rect m2 [expr {$tie_x - $wire / 2.0}] $vss_y [expr {$tie_x + $wire / 2.0}] $tie_y
 
     # every core port labelled in this cell
     dict for {net pin} [dict get $bias pins] {

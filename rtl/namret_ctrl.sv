@@ -1,9 +1,10 @@
 // Calibration sequencer of the reference trim. Once ON has passed its two-flop synchroniser
-// we latch the level from SEL, enable the reference at code 100000 and wait for READY, then
-// power the comparators and wait for SUPPLY_OK. The trim is found by successive approximation,
-// one bit a cycle from the MSB, keeping each bit while CMP is high, and a low SUPPLY_OK at any
-// decision restarts the search. After the LSB the comparators go off and DONE rises, with the
-// code and level held until ON falls.
+// we latch the level from SEL and enable the reference at code 100000 together with the
+// comparators, whose enable also holds the VREF pin low, then wait for READY and SUPPLY_OK.
+// The trim is found by successive approximation, one bit a cycle from the MSB, keeping each bit
+// while CMP is high, and a low SUPPLY_OK at any decision restarts the search. After the LSB the
+// comparators go off and release the pin, and DONE rises a cycle later, once VREF has settled,
+// with the code and level held until ON falls.
 
 module namret_ctrl (
   input  logic       clk,
@@ -24,6 +25,7 @@ module namret_ctrl (
     WAIT_READY,
     SETTLE,
     SEARCH,
+    RELEASE,
     FINISHED
   } state_t;
 
@@ -78,6 +80,7 @@ module namret_ctrl (
           if (on_sync[1]) begin
             lvl   <= level;
             en    <= 1'b1;
+            enc   <= 1'b1;
             trim  <= START_CODE;
             trial <= START_CODE;
             state <= WAIT_READY;
@@ -86,7 +89,6 @@ module namret_ctrl (
 
         WAIT_READY: begin
           if (ready_sync[1]) begin
-            enc          <= 1'b1;
             settle_count <= 1'b0;
             state        <= SETTLE;
           end
@@ -111,10 +113,14 @@ module namret_ctrl (
             trial <= trial >> 1;
             if (trial[0]) begin
               enc   <= 1'b0;
-              done  <= 1'b1;
-              state <= FINISHED;
+              state <= RELEASE;
             end
           end
+        end
+
+        RELEASE: begin
+          done  <= 1'b1;
+          state <= FINISHED;
         end
 
         FINISHED: ;
