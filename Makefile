@@ -8,7 +8,7 @@ PYTHON    := $(VENV)/bin/python
 WRAPPER   := rtl/namret_ctrl_cosim.sv
 CTRL      := rtl/namret_ctrl.sv
 
-.PHONY: all test cal-tt signoff clean layout layout-plot crossings-blocks
+.PHONY: all test logic cal-tt signoff clean layout layout-plot crossings-blocks flow
 
 all: $(COSIM_LIB)
 
@@ -33,12 +33,20 @@ $(PYTHON):
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# sequencer against the behavioural analog side, and its reset from an unknown state, in Icarus
+logic:
+	python3 scripts/logic_bench.py --work $(BUILD)/logic
+
 # every level calibrating at the typical corner, whole circuit
 cal-tt: $(COSIM_LIB) $(PYTHON)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/namret.toml cal --corner tt
 
 signoff: $(COSIM_LIB) $(PYTHON)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/namret.toml
+
+# Sequencer through the kit's OpenROAD flow in build/flow, with its violations and slack
+flow:
+	python3 flow/run_flow.py
 
 # Drawn core: Magic writes the GDS, then the resistors get the layers that Magic leaves out
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -47,22 +47,67 @@ Calibration sequence
 --------------------
 
 ON low resets the logic asynchronously. Once ON has passed the synchroniser, the logic captures SEL,
-raises EN and the level, loads code 100000 and waits for READY, which the bias core raises once its loop
-runs. It then raises ENC, which powers both comparators, the reference divider and the supply sense, and
-waits two cycles and for SUPPLY_OK (VDD above 2.90 V). Each bit from the MSB is set and, one cycle later,
-cleared if VREF is below the tap. A SUPPLY_OK that falls before the LSB restarts the search. After the
-LSB, ENC falls and DONE rises, and the code is held until ON falls.
+raises EN, ENC and the level, and loads code 100000. ENC powers both comparators, the reference divider
+and the supply sense, and holds the VREF pin low. The logic then waits for READY, which the bias core
+raises once its loop runs.
+
+Each bit from the MSB is set and, two cycles later, cleared if VREF is below the tap. CMP and SUPPLY_OK
+(VDD above 2.90 V) are sampled together on the falling clock edge in the middle of the second cycle,
+6 us after the trial code changed, which leaves 2 us over the slowest one-code step (3.98 us at SEL 4,
+slow corner). Each sample then has half a cycle to resolve before the decision. A SUPPLY_OK that is low
+at any sample restarts the search from 100000, and the MSB after a restart gets one cycle more. After
+the LSB the logic takes one more supply sample, 4 us after the last decision's, and restarts the search
+if it is low. Only then does ENC fall, which releases the pin, and DONE rises one cycle later. The code
+is held until ON falls.
 
 ==============================================  ==================
 Step                                            Time
 ==============================================  ==================
-ON rising to EN (synchroniser)                  3 clock edges
-READY rising to ENC (synchroniser)              3 clock edges
-ENC to the first decision                       4 cycles
-first to sixth decision, which raises DONE     5 cycles
+ON rising to EN and ENC (synchroniser)          3 clock edges
+READY rising to the MSB decision                5 clock edges
+each further decision                           2 cycles
+LSB decision to ENC falling (supply check)      1 cycle
+ENC falling to DONE                             1 cycle
+SUPPLY_OK low to the MSB decision, on restart   at least 3 cycles
 ==============================================  ==================
 
-With ON rising at the start of a 10 us VDD ramp, DONE rises at 58 us (``cal`` at tt).
+With ON rising at the start of a 10 us VDD ramp, DONE rises at 78 us (``cal`` at tt). The logic bench
+(``make logic``) runs the sequencer against a behavioural model of the analog side, in which CMP is
+random for 5.98 us after every change of the code or the supply, and the reset test checks that ON low
+alone clears every output from an unknown state.
+
+Logic implementation
+--------------------
+
+The sequencer is synthesised on sg13g2_stdcell and placed, clocked and routed by the kit's stock
+OpenROAD flow (``make flow``, configuration in ``flow/``, work in ``build/flow``). The flow repairs and
+reports timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with a 5 %
+derate on every cell and net delay, early and late. ``flow/run_flow.py`` then prints the violations of the
+routed block and the worst setup and hold slack of each corner.
+
+The violations counted are the detailed router's DRC markers, the antenna checker's violating nets, the
+slew, capacitance and fanout violations after extraction, and the markers of the kit's minimal KLayout
+deck on the final GDS. The deck's density markers are printed apart and not counted, because density is
+judged on the filled chip.
+
+=========================  ==========================================================================
+Port                       Constraint
+=========================  ==========================================================================
+CLK                        4 us period, 0.2 ns setup and 0.05 ns hold uncertainty
+ON                         asynchronous reset, 20 ns from the pin to every register, no removal check
+SEL[2:0]                   static from before ON rises, 20 ns bound, no hold check
+READY, SUPPLY_OK           two-flop synchronisers, 20 ns bound to the first stage, no hold check
+CMP                        sampled directly by the trim register, 20 ns bound, no hold check
+EN, ENC, TRIM, LVL, DONE   settled within 20 ns of the clock edge at CLK
+=========================  ==========================================================================
+
+The inputs carry a zero input delay against CLK only to give the bound a start point. The down-shifters
+drive READY, CMP and SUPPLY_OK through an sg13g2_inv_1, and CLK, ON and SEL are driven by an
+sg13g2_buf_4. Each output into an up-shifter is loaded with 5 fF, and DONE with 10 fF.
+
+On the routed and extracted block at the slow corner, the outputs settle at most 0.89 ns after the clock
+edge at CLK (ENC), and the path from CMP to the trim register takes 0.68 ns plus 0.2 ns of setup. The logic
+therefore takes under 2 ns of the comparator's cycle.
 
 Levels
 ------

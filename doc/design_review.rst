@@ -98,7 +98,7 @@ their own review, whose findings are rows 25 to 33.
      - Without VREF25 at an ON rise the search ends at code 63 and DONE still rises.
      - minor
      - The datasheet states that VREF25 must be present from ON's rise until DONE.
-     - The logic bench, which comes with the model (not built yet, listed).
+     - The logic bench (``logic_bench``): without VREF25 every SEL code ends at code 63 with DONE high.
    * - 15
      - The rows bound to the extracted core would run on its schematic, because only the leaves are listed as
        cells and the benches include the schematic of ``namret_core``.
@@ -113,14 +113,17 @@ their own review, whose findings are rows 25 to 33.
      - serious
      - The ports table requires ON to be held low until VDDL is valid and for two CLK cycles after. A
        power-on reset on VDDL is the alternative if strapping is to be allowed.
-     - A port rule in the datasheet (Ports). No bench powers VDDL up with ON high.
+     - A port rule in the datasheet (Ports). No bench powers VDDL up with ON high. The reset test
+       (``logic_reset``) shows that ON low alone, with no clock edge, clears every output from an
+       unknown state.
    * - 17
      - SEL is captured once ON has passed its synchroniser, 4 to 12 us after the pin rises, so a change of
        SEL in that time calibrates the wrong level.
      - minor
      - The ports table requires SEL to be stable from before ON rises until DONE, and says that the capture
        follows the synchroniser.
-     - A port rule in the datasheet (Ports).
+     - A port rule in the datasheet (Ports). The logic bench moves SEL at random after the capture and
+       checks that the level and the code follow the captured value.
    * - 18
      - The trim window runs out where the MOS and resistor corners cross. At ss with bcs resistors, 3.0 V,
        0 C, SEL 1 ended at code 63 and +4.69 %, and at ff with wcs, 3.6 V, 70 C at code 0 and -8.10 %.
@@ -159,14 +162,20 @@ their own review, whose findings are rows 25 to 33.
      - A one-code step at SEL 4 at slow takes 3.98 us of the 4 us period to reach CMP, and CMP is sampled
        unsynchronised.
      - minor
-     - Not fixed yet. It comes with the logic's timing and a decision-time bench.
-     - Listed in ``signoff/pending`` (``decision_margin``).
+     - Two cycles a bit. CMP is sampled on the falling edge 6 us after each trial code (2.02 us over the
+       3.98 us step) and resolves for half a cycle before the decision. DONE now rises at 78 us in
+       ``cal`` at tt, against 58 us before.
+     - The logic bench, in which CMP is random for 5.98 us after every change, and fails from 6.1 us.
+       The decision time at every corner is listed in ``signoff/pending`` (``decision_margin``).
    * - 23
      - A supply dip during the last two decisions leaves a wrong code with DONE high, because SUPPLY_OK
        reaches the sequencer two clocks late.
      - minor
-     - Not fixed yet. It comes with the logic bench.
-     - Listed in ``signoff/pending`` (``supply_ok_at_done``).
+     - SUPPLY_OK is sampled with CMP, so each decision sees the supply at its own instant. After the LSB
+       one more supply sample, 4 us later, restarts the search if it is low, before ENC falls. This
+       covers a SUPPLY_OK that answers a dip up to one cycle later than CMP does.
+     - The logic bench's dips over the last two decisions and the check after them (``logic_bench``),
+       and the planted fault ``logic_check_no_restart``.
    * - 24
      - At 3.6 V, 80 to 88 hv devices exceed the models' 3.0 V VGS, VGD and VDS maxima by up to 0.6 V.
      - minor
@@ -204,7 +213,8 @@ their own review, whose findings are rows 25 to 33.
        core at DONE (-7.1 % at tt, SEL 1, and -18.3 % at ff with wcs resistors, SEL 4).
      - minor
      - DONE rises one cycle after ENC falls, once the pin has settled.
-     - ``vref_peak`` and ``t_ready`` in ``cal``. The logic bench checks the order (listed with the logic).
+     - ``vref_peak`` and ``t_ready`` in ``cal``. The logic bench checks that ENC falls exactly one cycle
+       before DONE (``logic_bench``).
    * - 30
      - The pin floated for about 36 us during the search, held only by the load's gate charge.
      - note

@@ -52,11 +52,14 @@ What is not met or not built yet is listed in `signoff/pending`.
 
 ## Running it
 
-On a fresh machine of the project's kind (IHP SG13G2 under `$PDK_ROOT`, ngspice, Verilator):
+On a fresh machine of the project's kind (IHP SG13G2 under `$PDK_ROOT`, ngspice, Verilator, Icarus
+Verilog):
 
 ```
 make cal-tt             # the whole circuit calibrating every level at tt, printed as a table
+make logic              # the sequencer's bench against a model of the analog side, and its reset test
 make test               # the measurement scripts' tests
+make flow               # the calibration logic through the kit's OpenROAD flow, with violations and slack
 ```
 
 `bash .ci/run` builds everything, runs the tests and runs the whole sign-off.
@@ -74,8 +77,9 @@ that failed is on the pending list.
 |---|---|
 | `cir/` | one SPICE subcircuit a block, and the levels `namret_core`, `namret_analog` and `namret` |
 | `rtl/` | the calibration sequencer and its co-simulation wrapper |
-| `benches/` | ngspice testbenches, one a bench of `signoff/namret.toml` |
-| `scripts/` | measurement scripts run after the benches, and the datasheet plots |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and run script |
+| `benches/` | ngspice testbenches, one a bench of `signoff/namret.toml`, and in `benches/logic/` the sequencer's Icarus benches |
+| `scripts/` | measurement scripts run after the benches, the logic bench's runner, and the datasheet plots |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table and design failures |
