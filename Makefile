@@ -8,7 +8,7 @@ PYTHON    := $(VENV)/bin/python
 WRAPPER   := rtl/namret_ctrl_cosim.sv
 CTRL      := rtl/namret_ctrl.sv
 
-.PHONY: all test logic cal-tt signoff clean layout layout-plot crossings-blocks flow
+.PHONY: all test logic cal-tt signoff clean layout layout-plot plots crossings-blocks flow
 
 all: $(COSIM_LIB)
 
@@ -28,7 +28,7 @@ $(COSIM_LIB): $(WRAPPER) $(CTRL)
 # Python packages of the measurement scripts and their tests
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest klayout
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest klayout matplotlib
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -61,6 +61,10 @@ $(CORE_GDS): layout/namret_core.tcl layout/rtrim.tcl layout/netlist.tcl layout/r
 	rm -f $(CORE_MAGIC) $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/namret_core.tcl </dev/null
 	$(KLAYOUT_PY) layout/resistor_layers.py $(CORE_MAGIC) $@
+
+# Datasheet curves from the last whole run of signoff/namret.toml
+plots: $(PYTHON)
+	cd scripts && ../$(PYTHON) plots.py ../build/signoff/namret/spec --out ../doc/plots
 
 layout-plot: doc/plots/namret_core_layout.png
 

@@ -3,7 +3,10 @@ Namret calibration on a slow and on a stalled supply ramp, whole circuit
 * case 1 ramps in 1 ms, case 2 ramps at the cal bench's rate but stalls at 2.4 V for 100 us
 .param ramp_time={ramp_case == 1 ? 1m : 10u} stall={ramp_case == 1 ? 1n : 100u}
 .param t_stall={ramp_time*2.4/vdd} t_up={t_stall + stall + ramp_time*(vdd - 2.4)/vdd}
-.param release={t_up + 110u} stop_time={t_up + 150u}
+.param release={t_up + 100u} stop_time={t_up + 130u}
+* the slow ramp has nothing faster than the clock's edges, which set their own steps
+.param max_step={ramp_case == 1 ? 1u : 200n}
+.options method=gear reltol=1e-4
 Vdd vdd 0 pwl(0 0 {t_stall} 2.4 {t_stall + stall} 2.4 {t_up} {vdd})
 .include cal_rig.inc
 .end

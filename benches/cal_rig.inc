@@ -8,7 +8,6 @@
 .param level={lsel == 0 ? 1.0 : lsel == 1 ? 1.5 : lsel == 2 ? 1.8 : lsel == 3 ? 2.0 : 2.5}
 .csparam level={level}
 .param s0={vddl*(floor(sel/1)%2)} s1={vddl*(floor(sel/2)%2)} s2={vddl*(floor(sel/4)%2)}
-.options method=gear reltol=1e-4
 
 * logic rail
 Vddl vddl 0 {vddl}
@@ -28,6 +27,7 @@ Xbclk clk clk_src vddl 0 sg13g2_buf_1
 * shared 2.5 V reference over its line, released after start-up
 Vr25 r25_src 0 pwl(0 2.5 {release} 2.5 {release+100n} 0)
 .csparam stop_time={stop_time}
+.csparam max_step={max_step}
 .csparam avg_from={stop_time-20u}
 Rline r25_src vref25 5k
 Cpin vref25 0 10p
@@ -40,7 +40,7 @@ Xdut vdd vddl 0 on sel0 sel1 sel2 clk vref25 vref done namret
 
 .control
 save v(vdd) v(vref) i(Vdd) v(done) v(vddl) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
-tran 100n $&stop_time 0 200n
+tran 100n $&stop_time 0 $&max_step
 let read_at = stop_time - 1u
 meas tran idd_avg avg i(Vdd) from=$&avg_from to=$&stop_time
 meas tran vddl_run find v(vddl) at=$&read_at

@@ -9,25 +9,25 @@ set search_temp=27
 * fresh power-ups at the frozen code, comparators off, first at the corner's own temperature
 set code = "$&code"
 option temp=$corner_temp
-tran 50n 40u 0 200n
-meas tran vref_corner avg v(vref) from=35u to=40u
+tran 50n 25u 0 200n
+meas tran vref_corner avg v(vref) from=20u to=25u
 set vref_corner = "$&vref_corner"
 option temp=27
-tran 50n 40u 0 200n
-meas tran vref_27 avg v(vref) from=35u to=40u
+tran 50n 25u 0 200n
+meas tran vref_27 avg v(vref) from=20u to=25u
 set vref_27 = "$&vref_27"
 foreach t 0 10 20 30 40 50 60 70
   option temp=$t
-  tran 50n 40u 0 200n
-  meas tran vref_t avg v(vref) from=35u to=40u
+  tran 50n 25u 0 200n
+  meas tran vref_t avg v(vref) from=20u to=25u
   let drift_pct = 100*(vref_t/$vref_27 - 1)
   print drift_pct
 end
 
 * the corner's own temperature again, set as the sweep sets it
 option temp=$corner_temp
-tran 50n 40u 0 200n
-meas tran vref_repeat avg v(vref) from=35u to=40u
+tran 50n 25u 0 200n
+meas tran vref_repeat avg v(vref) from=20u to=25u
 let sweep_repeat_pct = 100*(vref_repeat/$vref_corner - 1)
 print sweep_repeat_pct
 echo "corner_temp = $corner_temp"

@@ -2,6 +2,11 @@
 .include ../cir/namret_analog.sp
 .include ../cir/namret_core.sp
 
+* The search and the readings are DC settles, which a looser reltol reaches in less than half the time.
+* In trim_mc at tt on the extracted core, 149 of 150 mismatch samples end at the same code as with
+* reltol=1e-4, and one, whose decision was marginal, one code higher.
+.options method=gear reltol=1e-3
+
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
 .param level={lsel == 0 ? 1.0 : lsel == 1 ? 1.5 : lsel == 2 ? 1.8 : lsel == 3 ? 2.0 : 2.5}

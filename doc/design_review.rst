@@ -81,7 +81,8 @@ their own review, whose findings are rows 25 to 33.
    * - 11
      - The calibration time line missed the ON synchroniser and could end near 96 us.
      - minor
-     - One clock cycle a bit, and ON rising with the VDD ramp in ``cal``.
+     - ON rising with the VDD ramp in ``cal``. The search took one clock cycle a bit, and takes two since
+       the repair of row 22, which leaves ``t_ready`` near 66 us at tt.
      - ``t_ready`` at every corner and level.
    * - 12
      - The untrimmed figure at code 100000 is not the untrimmed point.
@@ -166,7 +167,9 @@ their own review, whose findings are rows 25 to 33.
        3.98 us step) and resolves for half a cycle before the decision. DONE now rises at 78 us in
        ``cal`` at tt, against 58 us before.
      - The logic bench, in which CMP is random for 5.98 us after every change, and fails from 6.1 us.
-       The decision time at every corner is listed in ``signoff/pending`` (``decision_margin``).
+       ``decision_time`` in the ``decision`` bench: a one-code step at the calibrated code, SEL 1 and 4,
+       every corner, at most 4 us. With the pin switch open the core's VREF node is lightly loaded, and
+       the step now takes 2.43 us at most (schematic run at tt, slow and fast).
    * - 23
      - A supply dip during the last two decisions leaves a wrong code with DONE high, because SUPPLY_OK
        reaches the sequencer two clocks late.
@@ -179,9 +182,9 @@ their own review, whose findings are rows 25 to 33.
    * - 24
      - At 3.6 V, 80 to 88 hv devices exceed the models' 3.0 V VGS, VGD and VDS maxima by up to 0.6 V.
      - minor
-     - Not written down yet. The datasheet's ratings will give the count and the worst values of a named
-       run.
-     - Listed in ``signoff/pending`` (``overvoltage_ratings``).
+     - The datasheet's ratings give the count and the worst values, terminal and junction, in OFF, after
+       DONE and during calibration.
+     - ``overvoltage`` bench at fast with ``scripts/overvoltage.py``, run by hand (no row).
    * - 25
      - One code moves the 1.5 V level by 1.0 to 1.9 % of level against 0.33 to 0.78 % for the other
        levels, so its quantisation alone can take +1.9 %.
@@ -238,4 +241,4 @@ their own review, whose findings are rows 25 to 33.
        PMOS well at 3.6 V over 1.0 V).
      - note
      - The ratings' over-voltage count takes in junction voltages as well.
-     - Listed in ``signoff/pending`` (``overvoltage_ratings``).
+     - ``overvoltage`` bench at fast, in the datasheet's ratings.

@@ -10,25 +10,27 @@ calibrating itself at start-up against a shared 2.5 V reference, on about 2.2 uA
              VDD (3.0-3.6 V)                           VREF25 (shared 2.5 V, start-up only)
                |                                          |
    +-----------+-----------------------------+       +----+----+   +-----------+
-   | namret_core                             |       |  rdiv   |   | vdd_sense | VDD x 25/29
+   | namret_core (drawn)                     |       |  rdiv   |   | vdd_sense | VDD x 25/29
    |  bmref: beta multiplier, cascoded PMOS  |       +----+----+   +-----+-----+
    |         mirror, start-up, kill switch   |            | TAP          |
-   |  rtrim: 6-bit binary rhigh trim   <--+  |   VREF  +--+---+    +-----+-----+
-   |  refarray: PMOS copy, 5 branches ----+--+---------+ cmp  |    | cmp       | against VREF25
-   +---^-------^----------^-------------|---+         +--+---+    +-----+-----+
-       |EN     |TRIM[5:0] |LVL[4:0]     |READY           |CMP           |SUPPLY_OK
-   +---+-------+----------+-------+  +--v----------------v--------------v--+
+   |  rtrim: 6-bit binary rhigh trim   <--+  |         +--+---+    +-----+-----+
+   |  refarray: PMOS copy, 5 branches ----+--+----+----+ cmp  |    | cmp       | against VREF25
+   +---^-------^----------^-------------|---+    |    +--+---+    +-----+-----+
+       |EN     |TRIM[5:0] |LVL[4:0]     |READY  vrefsw --> VREF pin (low while ENC)
+       |       |          |             |               |CMP           |SUPPLY_OK
+   +---+-------+----------+-------+  +--v---------------v--------------v---+
    | lsup x13 (1.2 V to VDD)      |  | lsdn x3 (VDD to 1.2 V)               |
    +---^--------------------------+  +-----------------+-------------------+
        |                                               |
    +---+-----------------------------------------------v--+
    | namret_ctrl (SystemVerilog, sg13g2_stdcell)          |<-- ON, SEL[2:0], CLK (VDDL 1.2 V)
-   +------------------------------------------------------+--> DONE
+   +------------------------------------------------------+--> DONE, EN/ENC/TRIM/LVL
 ```
 
 At each rise of ON the logic searches the 6-bit code of the bias resistor until VREF matches a tap of
-VREF25, then switches the comparators and dividers off and raises DONE. The design, ports and results
-are in [doc/datasheet.rst](doc/datasheet.rst).
+VREF25, then switches the comparators and dividers off and raises DONE. While it searches, the pin
+switch holds VREF low, so that a master stage sees neither the start-up nor the trial steps. The
+design, ports and results are in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
