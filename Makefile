@@ -8,9 +8,11 @@ PYTHON    := $(VENV)/bin/python
 WRAPPER   := rtl/namret_ctrl_cosim.sv
 CTRL      := rtl/namret_ctrl.sv
 
-.PHONY: all test logic cal-tt signoff clean layout layout-plot plots crossings-blocks flow
+.PHONY: all test logic cal-tt signoff clean layout layout-plot plots crossings-blocks flow model model-sweep
 
-all: $(COSIM_LIB)
+MODEL_OSDI := $(BUILD)/model/namret_ref.osdi
+
+all: $(COSIM_LIB) $(MODEL_OSDI)
 
 # vlnggen names its library after the first source ending in .v, so the
 # wrapper goes in under that name. Verilator reads both as SystemVerilog.
@@ -25,12 +27,20 @@ $(COSIM_LIB): $(WRAPPER) $(CTRL)
 	cp $(COSIM_DIR)/namret_ctrl_cosim.so $@.new
 	mv $@.new $@
 
+# Behavioural model, compiled for ngspice's OSDI
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/namret_ref.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@.new
+	mv $@.new $@
+
 # Python packages of the measurement scripts and their tests
 $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest klayout matplotlib
 
-test: $(PYTHON)
+test: $(PYTHON) $(MODEL_OSDI)
 	$(PYTHON) -m pytest -q tests
 
 # sequencer against the behavioural analog side, and its reset from an unknown state, in Icarus
@@ -41,7 +51,7 @@ logic:
 cal-tt: $(COSIM_LIB) $(PYTHON)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/namret.toml cal --corner tt
 
-signoff: $(COSIM_LIB) $(PYTHON)
+signoff: $(COSIM_LIB) $(MODEL_OSDI) $(PYTHON)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/namret.toml
 
 # Sequencer through the kit's OpenROAD flow in build/flow, with its violations and slack
@@ -71,6 +81,19 @@ layout-plot: doc/plots/namret_core_layout.png
 doc/plots/namret_core_layout.png: $(CORE_GDS) layout/plot.py
 	klayout -zz -rd gds=$(CORE_GDS) -rd png=$@ -r layout/plot.py
 
+# Model fitted at each locked corner by the model bench, then swept over every code, outside CI
+MODEL_CORNERS := tt slow fast
+MODEL_FITS    := $(foreach corner,$(MODEL_CORNERS),$(BUILD)/model/fit/$(corner).json)
+
+$(BUILD)/model/fit/%.json: $(MODEL_OSDI) $(PYTHON) $(CORE_GDS) scripts/model_fit.py scripts/ref_model.py scripts/core_runs.py
+	rm -f $@
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/namret.toml model --corner $* \
+	  --out $(BUILD)/model/signoff-$* || echo "model bench at $*: signoff sim exited $$?"
+	test -f $@
+
+model-sweep: $(MODEL_FITS) $(MODEL_OSDI) $(PYTHON)
+	$(PYTHON) scripts/model_sweep.py --corners $(MODEL_CORNERS)
+
 # Each block's shortest bench once at the five crossings, outside CI. Every run is kept, a failing one
 # too, and the printed rows are gathered in build/crossings/summary.txt.
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_bcs_low_supply
@@ -90,4 +113,4 @@ crossings-blocks: $(COSIM_LIB) $(PYTHON) $(CORE_GDS)
 	cat $(BUILD)/crossings/summary.txt
 
 clean:
-	rm -rf $(COSIM_DIR) $(COSIM_LIB)
+	rm -rf $(COSIM_DIR) $(COSIM_LIB) $(BUILD)/model

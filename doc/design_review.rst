@@ -67,7 +67,8 @@ their own review, whose findings are rows 25 to 33.
      - A model fitted at one code and one temperature cannot hold 1 % over temperature.
      - serious
      - The model is fitted at 0, 27 and 70 C and at codes 0, 32 and 63 for each corner.
-     - The model bench, which comes with the Verilog-A model (not built yet, listed).
+     - The ``model`` bench fits each corner from the extracted core at those points and compares the
+       compiled model with it from 0 to 70 C at the calibrated code (``model_agreement``).
    * - 9
      - CI time near 300 CPU-minutes with a trim sample made of seven power-up transients.
      - minor

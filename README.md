@@ -62,6 +62,7 @@ make cal-tt             # the whole circuit calibrating every level at tt, print
 make logic              # the sequencer's bench against a model of the analog side, and its reset test
 make test               # the measurement scripts' tests
 make flow               # the calibration logic through the kit's OpenROAD flow, with violations and slack
+make model-sweep        # the behavioural model over every trim code at tt, slow and fast (outside CI)
 ```
 
 `bash .ci/run` builds everything, runs the tests and runs the whole sign-off.
@@ -79,9 +80,10 @@ that failed is on the pending list.
 |---|---|
 | `cir/` | one SPICE subcircuit a block, and the levels `namret_core`, `namret_analog` and `namret` |
 | `rtl/` | the calibration sequencer and its co-simulation wrapper |
+| `model/` | the behavioural model of the core in Verilog-A, compiled by OpenVAF |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and run script |
 | `benches/` | ngspice testbenches, one a bench of `signoff/namret.toml`, and in `benches/logic/` the sequencer's Icarus benches |
-| `scripts/` | measurement scripts run after the benches, the logic bench's runner, and the datasheet plots |
+| `scripts/` | measurement scripts run after the benches, the logic bench's runner, the model bench and its fit, and the datasheet plots |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table and design failures |
