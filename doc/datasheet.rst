@@ -84,7 +84,8 @@ raises once its loop runs.
 Each bit from the MSB is set and, two cycles later, cleared if VREF is below the tap. CMP and SUPPLY_OK
 (VDD above 2.90 V) are sampled together on the falling clock edge in the middle of the second cycle,
 6 us after the trial code changed. The ``decision`` bench measures a one-code step at the calibrated code
-at {DECISION_MAX} at most, so each decision has at least {DECISION_SPARE} to spare. Each sample then has
+at 2.66 us at most
+(tt, SEL 4), so each decision has more than 3 us to spare against the 6 us. Each sample then has
 half a cycle to resolve before the decision. A SUPPLY_OK that is low at any sample restarts the search
 from 100000, and the MSB after a restart gets one cycle more. After the LSB the logic takes one more
 supply sample, 4 us after the last decision's, and restarts the search if it is low. Only then does ENC
@@ -130,14 +131,233 @@ Electrical characteristics
 
 Min and max are over the three locked corners (tt at 3.3 V and 27 C; ss with wcs resistors at 3.0 V and
 0 C; ff with bcs resistors at 3.6 V and 70 C) and every level, typ is at tt. Every figure is from the CI
-run of ``signoff run signoff/namret.toml`` for this release. The source column says what was simulated:
+run of ``signoff run signoff/namret.toml`` for this release (``SIGNOFF PASS namret``). The source column says what was simulated:
 "extracted core" means the drawn core's C-extracted netlist (bias, trim and reference array) with the pin
 switch, comparators, dividers and shifters as schematics and the logic in d_cosim.
 
-{CHARACTERISTICS}
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 7 12 7 5 8 11 12
 
-The stretch rows are printed and gate nothing: drift within ±4 % is missed at {DRIFT_STRETCH}, and the
-OFF current within 1 nA at {OFF_STRETCH}.
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+     - Row
+   * - Error after calibration
+     - every level, whole circuit, at the corner's temperature
+     - -0.18
+     - -0.07 to +0.37
+     - +0.77
+     - %
+     - ±3
+     - extracted core
+     - vref_cal
+   * - Error after trim, mean ± 3 sigma
+     - 30 mismatch samples, tt, every level
+     - -0.83
+     -
+     - +1.82
+     - %
+     - ±4
+     - extracted core
+     - vref_trim_mc
+   * - Untrimmed error, mean ± 3 sigma
+     - code of nominal R, 30 samples, tt
+     - -7.00
+     -
+     - +5.83
+     - %
+     - printed
+     - extracted core
+     - vref_raw_mc
+   * - VDD at 3.0 V to VREF within 3 %
+     - 10 us VDD ramp with ON
+     - 64.2
+     - 65.1 to 65.8
+     - 66.3
+     - us
+     - ≤ 100
+     - extracted core
+     - t_ready
+   * - VDD current after DONE
+     - 3.3 V, 27 C, comparators off
+     - 2.00
+     - 2.00 to 2.48
+     - 2.48
+     - uA
+     - ≤ 3 at tt
+     - extracted core
+     - idd_on
+   * - Drift, 0 to 70 C
+     - 27 C calibration, code frozen
+     - -2.65
+     - -2.62 to +4.79
+     - +5.04
+     - %
+     - ±8
+     - extracted core
+     - drift
+   * - Line regulation
+     - 3.0 to 3.6 V, code frozen
+     - 0.20
+     - 0.24 to 0.81
+     - 0.90
+     - %/V
+     - ≤ 3
+     - extracted core
+     - line
+   * - OFF current
+     - fast, four OFF cases
+     - 0.93
+     -
+     - 1.01
+     - nA
+     - ≤ 10
+     - extracted core
+     - idd_off
+   * - Bias core start-up
+     - ON on a steady supply, 1 us and 1 ms ramps
+     - 0
+     - 0 to 1.45
+     - 1.70
+     - us
+     - ≤ 20
+     - extracted core
+     - startup
+   * - 2.5 V error after a slow or stalled ramp
+     - 1 ms ramp, or 100 us at 2.4 V
+     - -0.07
+     - -0.07 to +0.65
+     - +0.75
+     - %
+     - ±3
+     - extracted core
+     - cal_ramp_vref
+   * - VDD at 3.0 V to VREF on those ramps
+     -
+     - 22.7
+     - 25.5 to 57.6
+     - 58.3
+     - us
+     - ≤ 100
+     - extracted core
+     - cal_ramp_t_ready
+   * - VREF before DONE, above the level
+     - ON's rise to DONE
+     - -0.18
+     - -0.06 to +0.37
+     - +0.77
+     - %
+     - ≤ 10
+     - extracted core
+     - vref_peak
+   * - Comparator decision, one-code step
+     - SEL 1 and 4, at the calibrated code
+     - 1.22
+     - 1.76 to 2.66
+     - 2.66
+     - us
+     - ≤ 4
+     - extracted core
+     - decision_time
+   * - Calibrated code
+     - no mismatch
+     - 18
+     - 20 to 27
+     - 29
+     -
+     - 2 to 61
+     - extracted core
+     - code_low, code_high
+   * - Calibrated code, 1.5 V
+     - 30 mismatch samples, slow and fast
+     - 23
+     -
+     - 31
+     -
+     - 1 to 62
+     - extracted core
+     - code_mc_1v5
+   * - Model against the core
+     - calibrated code, 0 to 70 C, every level
+     - -0.16
+     - +0.36
+     - +0.36
+     - %
+     - ±1
+     - model and extracted core
+     - model_agreement
+   * - Model against the core, supply
+     - code 32, 27 C, 3.0 and 3.6 V
+     - -0.09
+     - +0.09
+     - +0.09
+     - %
+     - ±1
+     - model and extracted core
+     - model_line
+   * - Logic bench failures
+     - 308 cases, 3124 checks
+     -
+     - 0
+     -
+     -
+     - 0
+     - RTL in Icarus
+     - logic_bench
+   * - Outputs unknown after reset
+     - four-state, from an unknown state
+     -
+     - 0
+     -
+     -
+     - 0
+     - RTL in Icarus
+     - logic_reset
+   * - Routed logic, violations
+     - slow and fast, 5 % derate
+     -
+     - 0
+     -
+     -
+     - 0
+     - OpenROAD flow
+     - flow_violations
+   * - Setup slack, worst
+     - slow and fast, 5 % derate
+     -
+     - 18.71
+     -
+     - ns
+     - ≥ 0
+     - OpenROAD flow
+     - flow_setup
+   * - Hold slack, worst
+     - slow and fast, 5 % derate
+     -
+     - 0.125
+     -
+     - ns
+     - ≥ 0
+     - OpenROAD flow
+     - flow_hold
+   * - Core area
+     - bounding box
+     -
+     - 13832
+     -
+     - um2
+     - reported
+     - layout
+     - area
+
+The stretch rows are printed and gate nothing: drift within ±4 % is missed at +5.04 % (2.5 V, fast), and
+the OFF current within 1 nA at 1.01 nA (after a calibration, fast).
 
 Current after DONE
 ~~~~~~~~~~~~~~~~~~
@@ -145,10 +365,18 @@ Current after DONE
 VDD current after DONE, comparators off, from ``cal`` in the same run (extracted core). Only tt has a
 limit (3 uA).
 
-{IDD_TABLE}
+=====  ==================  ==================  ==================
+Level  slow (3.0 V, 0 C)   tt (3.3 V, 27 C)    fast (3.6 V, 70 C)
+=====  ==================  ==================  ==================
+1.0 V  1.80 uA             2.41 uA             3.13 uA
+1.5 V  1.46 uA             2.00 uA             2.98 uA
+1.8 V  1.33 uA             2.41 uA             4.02 uA
+2.0 V  1.56 uA             2.48 uA             3.58 uA
+2.5 V  1.87 uA             2.40 uA             3.04 uA
+=====  ==================  ==================  ==================
 
-At fast the current rises with the bias current's positive temperature coefficient and the PMOS copy's
-output conductance at 3.6 V.
+The bias current rises with temperature and with the bias resistor's corner, so the fast corner draws
+most. The calibrated code also differs between levels at one corner, which moves the current with it.
 
 Crossings
 ---------
@@ -159,7 +387,20 @@ ss with bcs resistors at 3.0 V, 1.08 V logic, 0 and 70 C; ff with wcs resistors 
 0 and 70 C; and ff with bcs resistors at 3.0 V and 70 C. Figures from the CI run of
 ``signoff run signoff/crossings.toml`` (extracted core).
 
-{CROSSINGS_TABLE}
+==================  ==============  ==========  ==============  ======================  ==============
+Corner              Error after     Codes       Drift 0 to      Error after             VREF before
+                    trim                        70 C            calibration, SEL 0, 4   DONE
+==================  ==============  ==========  ==============  ======================  ==============
+ss/bcs, 0 C         -0.17 to +0.10  31 to 55    -2.63 to +4.88  +0.10, -0.09            +0.10 at most
+ss/bcs, 70 C        -0.15 to +0.48  37 to 54    (as at 0 C)     +0.25, +0.23            +0.25 at most
+ff/wcs, 0 C         0.00 to +0.33   5 to 21     (as at 70 C)    +0.23, +0.10            +0.25 at most
+ff/wcs, 70 C        -0.15 to +0.60  6 to 25     -2.55 to +4.60  +0.98, +0.55            +0.99 at most
+ff/bcs, 3.0 V 70 C  -0.14 to +0.49  18 to 29    -2.66 to +5.01  -0.14, +0.49            +0.49 at most
+limit               ±3 %            2 to 61     ±8 %            ±3 %                    10 %
+==================  ==============  ==========  ==============  ======================  ==============
+
+The drift sweep runs from 0 to 70 C whatever the corner's own temperature, so it runs at one corner of
+each pairing. All rows pass (``SIGNOFF PASS crossings``).
 
 ``make crossings-blocks`` ran each block's shortest bench once at the same five corners, outside CI,
 with the sequencer of that time (one cycle a decision, DONE at 158 us in the OFF bench). Nothing failed.
@@ -182,7 +423,7 @@ Layout
 
 .. image:: plots/namret_core_layout.png
 
-The drawn core (bias, trim array and reference array) measures {AREA} (115.7 um by 119.6 um), with zero
+The drawn core (bias, trim array and reference array) measures 13,832 um2 (115.7 um by 119.6 um), with zero
 DRC errors and an LVS match of 117 devices in ``signoff run signoff/namret_core.toml``. It is placed by
 ``layout/namret_core.tcl`` in Magic from the kit's device generators, with the sizes read from the
 schematic netlists. The PMOS mirror (M1, M2 and the two fingers each of M24 and M26) is one
@@ -191,17 +432,64 @@ units in a 1:4 centroid with dummies. The 63 trim units form one array with a du
 fixed rppd strips are cut like their neighbours, and R16's four strips run beside the trim array with a
 dummy at each end. Every port is labelled on metal in the top cell. ``scripts/kit_rules.py`` counts 0
 N+ areas outside a well further than 20 um from a substrate tie and 0 wide-line spacing violations. The
-bias core starts within {CORE_STARTUP} of the later of ON and VDD at 3.0 V on the extracted netlist at
+bias core starts within 1.70 us of the later of ON and VDD at 3.0 V on the extracted netlist at
 every locked corner (``core_startup``).
 
 Curves
 ------
 
-.. image:: plots/drift_tt.png
+.. image:: plots/drift.png
 
-Drift from a 27 C calibration on the extracted core at tt. Drift is largest for the 1.5 V and 2.5 V
-levels, whose branches carry the most overdrive or resistor drop. Most of it comes from the bias
-current's positive temperature coefficient, which the rppd part of R only partly offsets.
+Drift from a 27 C calibration on the extracted core. Drift is largest for the 1.5 V and 2.5 V levels,
+whose branches carry the most resistor drop or overdrive. Most of it comes from the bias current's
+positive temperature coefficient, which the rppd part of R only partly offsets.
+
+.. image:: plots/model_sweep.png
+
+VREF against the trim code at each locked corner's supply and temperature, from the behavioural model
+(``make model-sweep``), with the extracted core's points at codes 0, 32 and 63 and at the calibrated
+code from the model bench of the same corner. VREF falls at every step of the code at every corner. The
+calibration's worst quantisation error in this sweep is +0.98 % of level, at 1.5 V at fast (code 29),
+where one code moves the level by 1.3 %. The other levels stay within +0.03 to +0.49 %.
+
+.. image:: plots/line.png
+
+.. image:: plots/startup.png
+
+The bias core's current as ON rises on a steady supply, at the three locked corners (``startup``,
+extracted core). The spike is the start-up injector charging the mirror's gates.
+
+Noise
+~~~~~
+
+ngspice has no periodic noise analysis, and the kit's devices are silent in a transient, so the noise
+below is an estimate from ``.noise`` at the running operating point after DONE, with the code of
+nominal R (21, and 27 for 1.5 V). The operating point of each run was checked against the trim bench at
+the same code (VREF and the supply current agree). Run:
+``signoff sim signoff/namret.toml noise --corner C --at sel=0,1,2,3,4`` at tt, slow and fast (extracted
+core).
+
+=====  ===============================  ================================
+Level  Density at 1 kHz (uV/sqrt(Hz))   Integrated, 1 Hz to 1 MHz (uV rms)
+=====  ===============================  ================================
+1.0 V  0.92 to 1.09                     294 to 323
+1.5 V  3.49 to 3.82                     1013 to 1107
+1.8 V  1.36 to 1.56                     380 to 415
+2.0 V  1.61 to 1.85                     491 to 530
+2.5 V  2.43 to 2.82                     746 to 820
+=====  ===============================  ================================
+
+Behavioural model
+-----------------
+
+``model/namret_ref.va`` (compiled by OpenVAF in ``make``) gives VREF from the level inputs, the trim
+inputs, VDD and temperature. R(code, T) sums the rppd part, the rhigh units and the closed switches,
+each with its own temperature coefficients. The bias current follows a power law in R and T whose
+exponents bend with ln R and ln T, as the beta multiplier moves towards moderate inversion at high R.
+Each branch is a stack of one or two EKV-like gate drops, plus the drop across R16 at 1.5 V, and the
+PMOS copy adds the line term. The ``model`` bench fits the parameters to the extracted core at each
+corner, at 0, 27 and 70 C and codes 0, 32 and 63 for every level and at 3.0 and 3.6 V, and then compares
+the compiled model with the core at the calibrated code from 0 to 70 C.
 
 Logic implementation
 --------------------
@@ -232,10 +520,27 @@ The inputs carry a zero input delay against CLK only to give the bound a start p
 drive READY, CMP and SUPPLY_OK through an sg13g2_inv_1, and CLK, ON and SEL are driven by an
 sg13g2_buf_4. Each output into an up-shifter is loaded with 5 fF, and DONE with 10 fF.
 
+Logic verification
+~~~~~~~~~~~~~~~~~~
+
+``make logic`` (the ``logic`` bench) runs the sequencer in Icarus against a behavioural model of the
+analog side: a falling VREF table for each level with uneven steps and a random crossing, sometimes
+past either end of the range, a comparator that is random for a settling time after every change, a
+SUPPLY_OK gated by ENC with a random delay, READY after EN, and VREF25 present or absent. From a fixed
+seed it runs 308 cases with 3124 checks: the final code is the one with the lowest VREF at or above the
+tap, DONE rises once and the code is then held, ENC falls one cycle before DONE, a fall of SUPPLY_OK
+restarts the search (dips swept in 1 us steps over the last two decisions), ON low resets at any state,
+SEL is taken at capture and ignored after, and without VREF25 the search ends at code 63 with DONE
+high. The reset test starts from every register and input unknown, drives ON low, and counts the
+outputs that are still X or Z.
+
 Simulation cost
 ---------------
 
-{COST}
+The CI run of this release (``bash .ci/run`` on a clean clone, 8 cores, the three configurations side
+by side) took 28.7 minutes and 143 CPU-minutes (the time command's user figure). The longest single
+simulation is ``cal_ramp`` with the 1 ms ramp at the slow corner, about 20 minutes. One ``cal`` run takes
+about 1 to 2 CPU-minutes, one ``trim_mc`` sample about 8 s, and one ``drift`` run about 40 s.
 
 The plots are drawn by ``scripts/plots.py`` from the run folders of the same CI run, and the layout plot
 by ``make layout-plot``.

@@ -191,8 +191,9 @@ their own review, whose findings are rows 25 to 33.
        levels, so its quantisation alone can take +1.9 %.
      - minor
      - Kept. The level uses codes 21 to 37 over the corners and crossings, and a shorter R16 would give back
-       drift. The trimmed error stays within 0.8 % without mismatch and 2.2 % at 3 sigma at tt.
-     - ``trim_mc`` and ``vref_trim_mc`` at SEL 1. The model's quantisation sweep (listed with the model).
+       drift. The trimmed error stays within 0.8 % without mismatch and 1.8 % at 3 sigma at tt.
+     - ``trim_mc`` and ``vref_trim_mc`` at SEL 1. ``make model-sweep`` gives a worst quantisation error of
+       +0.98 % at 1.5 V at fast (datasheet, Curves).
    * - 26
      - The drop across R16 does not track a resistor ratio. The bias pair is in strong inversion, so the
        current goes as 1/(mu R^2) and I*R16 rises by about 1900 ppm/K, 41.7 mV of the level's 72 mV drift

@@ -41,7 +41,9 @@ def sweep(folder, corner):
     points = [{"sel": sel, "code": code, "temp": temp, "vdd": vdd} for sel in range(len(ref_model.LEVELS))
               for code in CODES]
     values = run_model(folder, p, points).reshape(len(ref_model.LEVELS), len(CODES))
-    return values, vdd, temp
+    measured = [(point["sel"], point["code"], point["vref"]) for point in record.get("core_points", [])
+                if isinstance(point.get("code"), int) and point.get("vdd") == vdd and point.get("temp") == temp]
+    return values, vdd, temp, measured
 
 
 def plot(curves, path):
@@ -50,15 +52,19 @@ def plot(curves, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, len(curves), figsize=(10, 3.4), sharey=True)
-    for axis, (corner, (values, vdd, temp)) in zip(np.atleast_1d(axes), curves.items()):
+    for axis, (corner, (values, vdd, temp, measured)) in zip(np.atleast_1d(axes), curves.items()):
         for sel, level in enumerate(ref_model.LEVELS):
-            axis.plot(CODES, values[sel] / level, label=f"{level:.1f} V")
+            line, = axis.plot(CODES, values[sel] / level, label=f"{level:.1f} V")
+            points = [(code, vref / level) for point_sel, code, vref in measured if point_sel == sel]
+            if points:
+                axis.plot(*zip(*points), "o", color=line.get_color(), markersize=4)
         axis.axhline(1.0, color="k", linewidth=0.6)
         axis.set_title(f"{corner}, {vdd:g} V, {temp:g} C", fontsize=9)
         axis.set_xlabel("trim code")
         axis.set_ylim(0.6, 2.05)
         axis.grid(True, alpha=0.3)
-    np.atleast_1d(axes)[0].set_ylabel("VREF / level (model)")
+    np.atleast_1d(axes)[0].set_ylabel("VREF / level")
+    figure.suptitle("VREF against code: lines from the model, dots from the extracted core", fontsize=9)
     np.atleast_1d(axes)[0].legend(fontsize=7)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -78,7 +84,7 @@ def main(argv=None):
     print("corner  SEL  level  code  VREF V    error %  step %")
     for corner in args.corners:
         try:
-            values, vdd, temp = curves[corner] = sweep(folder, corner)
+            values, vdd, temp, _ = curves[corner] = sweep(folder, corner)
         except (ref_model.FitError, SimulationError) as error:
             fail(f"{corner}: {error}")
         for sel, level in enumerate(ref_model.LEVELS):

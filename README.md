@@ -4,7 +4,7 @@ Namret is a self-calibrating programmable voltage reference, built as a hard mac
 thick-oxide (sg13_hv) devices. One copy sits in each unit-cell master stage of a wafer-scale prototyping
 substrate and feeds the master-slave regulator of the die that lands on its pads. It gives 1.0, 1.5,
 1.8, 2.0 or 2.5 V from a 3.0 to 3.6 V supply over 0 to 70 C, and holds each level within ±3 % after
-calibrating itself at start-up against a shared 2.5 V reference, on about 2.2 uA.
+calibrating itself at start-up against a shared 2.5 V reference, on about 2.4 uA.
 
 ```
              VDD (3.0-3.6 V)                           VREF25 (shared 2.5 V, start-up only)
@@ -34,23 +34,31 @@ design, ports and results are in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-All figures are from the CI run of `signoff run signoff/namret.toml` for this release, on the schematic
-(no layout is drawn yet, and the behavioural model is not written yet). The whole circuit, with the logic
-co-simulated in ngspice, calibrates every level at the three locked corners (tt; ss, 3.0 V, 0 C; ff,
-3.6 V, 70 C).
+The CI run of this release (`bash .ci/run` on a clean clone, 28.7 minutes and 143 CPU-minutes on 8
+cores) ended `SIGNOFF PASS` for all three configurations: `namret`, `namret_core` and `crossings`. The
+whole circuit, with the logic co-simulated in ngspice, calibrates every level at the three locked
+corners (tt; ss, 3.0 V, 0 C; ff, 3.6 V, 70 C). Benches that hold the core simulate its C-extracted
+netlist, and the pin switch, comparators, dividers and level shifters stay schematic; the source column
+says which.
 
-| Figure | Limit | Worst result | Source |
-|---|---|---|---|
-| Error after calibration, every level and corner | ±3 % | -0.15 to +0.33 % | schematic, `cal` |
-| Supply at 3.0 V to calibrated VREF | 100 us | 49.7 us | schematic, `cal` |
-| VDD current after DONE, tt | 3 uA | 2.19 uA | schematic, `cal` |
-| Error after trim over mismatch, mean and 3 sigma, tt | ±4 % | 1.14 % | schematic, `trim_mc` |
-| Drift 0 to 70 C, 27 C calibration | ±8 % | +6.5 % | schematic, `drift` |
-| Line regulation 3.0 to 3.6 V | 3 %/V | 0.47 %/V | schematic, `line` |
-| OFF current, fast | 10 nA | 1.09 nA | schematic, `off` |
-| Bias core start-up | 20 us | 10.1 us | schematic, `startup` |
+| Figure | Limit | Worst result | Source | Run |
+|---|---|---|---|---|
+| Error after calibration, every level and corner | ±3 % | -0.18 to +0.77 % | extracted core, other blocks schematic | `namret`, `cal` |
+| Supply at 3.0 V to calibrated VREF | 100 us | 66.3 us | extracted core, other blocks schematic | `namret`, `cal` |
+| VDD current after DONE, tt | 3 uA | 2.48 uA | extracted core, other blocks schematic | `namret`, `cal` |
+| Error after trim over mismatch, mean and 3 sigma, tt | ±4 % | +1.82 % | extracted core, other blocks schematic | `namret`, `trim_mc` |
+| Drift 0 to 70 C, 27 C calibration | ±8 % | +5.04 % | extracted core, other blocks schematic | `namret`, `drift` |
+| Line regulation 3.0 to 3.6 V | 3 %/V | 0.90 %/V | extracted core, other blocks schematic | `namret`, `line` |
+| OFF current, fast | 10 nA | 1.01 nA | extracted core, other blocks schematic | `namret`, `off` |
+| Bias core start-up | 20 us | 1.70 us | extracted core | `namret_core`, `startup` |
+| Model against the extracted core, 0 to 70 C | ±1 % | +0.36 % | model and extracted core | `namret`, `model` |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL in Icarus | `namret`, `logic` |
+| Routed logic: violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 18.71 ns, 0.125 ns | OpenROAD flow | `namret`, `flow` |
+| Drawn core: DRC, LVS, area | 0, match | 0, match, 13,832 um2 | layout | `namret_core` |
+| Each level after trim at the five crossings | ±3 % | -0.17 to +0.60 % | extracted core, other blocks schematic | `crossings`, `trim_mc` |
 
-What is not met or not built yet is listed in `signoff/pending`.
+The stretch rows are printed and gate nothing: drift within ±4 % is missed (+5.04 %), and the OFF
+current within 1 nA is missed by 0.01 nA. `signoff/pending` is empty.
 
 ## Running it
 
@@ -63,6 +71,9 @@ make logic              # the sequencer's bench against a model of the analog si
 make test               # the measurement scripts' tests
 make flow               # the calibration logic through the kit's OpenROAD flow, with violations and slack
 make model-sweep        # the behavioural model over every trim code at tt, slow and fast (outside CI)
+make layout             # the drawn core's GDS from layout/namret_core.tcl, in build/layout
+make plots layout-plot  # the datasheet's curves from the last whole run, and the layout plot
+make crossings-blocks   # each block's shortest bench at the five crossings (outside CI)
 ```
 
 `bash .ci/run` builds everything, runs the tests and runs the whole sign-off.
@@ -71,7 +82,10 @@ make model-sweep        # the behavioural model over every trim code at tt, slow
 
 The project needs the `signoff` command, which is installed on the project's machines and is not part
 of this repository. It runs every bench at the locked corners, holds each figure to the specification,
-and ends with one verdict line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
+and ends with one verdict line. Three configurations are signed off: `signoff/namret.toml` (the whole
+macro, kind models), `signoff/namret_core.toml` (the drawn core: DRC, LVS, extraction, start-up and two
+kit rules measured by `scripts/kit_rules.py`) and `signoff/crossings.toml` (the project's own limits at
+the corners where the MOS and resistor corners cross). Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
 
 ## Layout of the repository
@@ -80,6 +94,7 @@ that failed is on the pending list.
 |---|---|
 | `cir/` | one SPICE subcircuit a block, and the levels `namret_core`, `namret_analog` and `namret` |
 | `rtl/` | the calibration sequencer and its co-simulation wrapper |
+| `layout/` | the Magic Tcl script that draws the core, and the layer and plot helpers |
 | `model/` | the behavioural model of the core in Verilog-A, compiled by OpenVAF |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and run script |
 | `benches/` | ngspice testbenches, one a bench of `signoff/namret.toml`, and in `benches/logic/` the sequencer's Icarus benches |
