@@ -2,7 +2,7 @@
 .include ../cir/namret_analog.sp
 .include ../cir/namret_core.sp
 
-* The search and the readings are DC settles, which a looser reltol reaches in less than half the time.
+* The search and the readings are DC settles, which a looser reltol reaches in a little over half the time.
 * In trim_mc at tt on the extracted core, 149 of 150 mismatch samples end at the same code as with
 * reltol=1e-4, and one, whose decision was marginal, one code higher.
 .options method=gear reltol=1e-3

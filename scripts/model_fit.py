@@ -9,6 +9,7 @@ import numpy as np
 
 import core_runs
 import ref_model
+from cal_measure import fail
 from core_runs import CoreDeck, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,11 +26,6 @@ SEARCH_TEMP = 27
 
 # the compiled model must give what the fitted equations give
 COMPILED_TOLERANCE = 1e-5
-
-
-def fail(message):
-    print(f"{Path(sys.argv[0]).stem}: {message}", file=sys.stderr)
-    sys.exit(1)
 
 
 def worst_signed(values):

@@ -8,15 +8,10 @@ import numpy as np
 
 import ref_model
 from core_runs import SimulationError
-from model_fit import ROOT, SAVED, run_model, worst_signed
+from model_fit import ROOT, SAVED, fail, run_model, worst_signed
 
 CORNERS = ("tt", "slow", "fast")
 CODES = range(2**ref_model.BITS)
-
-
-def fail(message):
-    print(f"{Path(sys.argv[0]).stem}: {message}", file=sys.stderr)
-    sys.exit(1)
 
 
 def search(vrefs, level):

@@ -7,15 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
+from cal_measure import fail
+
 MOS = {"sg13_hv_nmos": 1, "sg13_hv_pmos": -1}
 
 # maxima carried by the kit's hv MOS model cards
 TERMINAL_MAX = 3.0
 JUNCTION_MAX = 1.6
-
-
-def fail(message):
-    sys.exit(f"overvoltage.py: {message}")
 
 
 def logical_lines(text):
