@@ -170,7 +170,7 @@ their own review, whose findings are rows 25 to 33.
      - The logic bench, in which CMP is random for 5.98 us after every change, and fails from 6.1 us.
        ``decision_time`` in the ``decision`` bench: a one-code step at the calibrated code, SEL 1 and 4,
        every corner, at most 4 us. With the pin switch open the core's VREF node is lightly loaded, and
-       the step now takes 2.43 us at most (schematic run at tt, slow and fast).
+       the step now takes 2.66 us at most (CI run of the release, extracted core).
    * - 23
      - A supply dip during the last two decisions leaves a wrong code with DONE high, because SUPPLY_OK
        reaches the sequencer two clocks late.
