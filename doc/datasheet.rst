@@ -286,8 +286,8 @@ switch, comparators, dividers and shifters as schematics and the logic in d_cosi
    * - Model against the core
      - calibrated code, 0 to 70 C, every level
      - -0.16
-     - +0.36
-     - +0.36
+     - +0.37
+     - +0.37
      - %
      - ±1
      - model and extracted core
@@ -538,7 +538,7 @@ Simulation cost
 ---------------
 
 The CI run of this release (``bash .ci/run`` on a clean clone, 8 cores, the three configurations side
-by side) took 28.7 minutes and 143 CPU-minutes (the time command's user figure). The longest single
+by side) took 26.7 minutes and 128 CPU-minutes (the time command's user figure). The longest single
 simulation is ``cal_ramp`` with the 1 ms ramp at the slow corner, about 20 minutes. One ``cal`` run takes
 about 1 to 2 CPU-minutes, one ``trim_mc`` sample about 8 s, and one ``drift`` run about 40 s.
 

@@ -34,7 +34,7 @@ design, ports and results are in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The CI run of this release (`bash .ci/run` on a clean clone, 28.7 minutes and 143 CPU-minutes on 8
+The CI run of this release (`bash .ci/run` on a clean clone, 26.7 minutes and 128 CPU-minutes on 8
 cores) ended `SIGNOFF PASS` for all three configurations: `namret`, `namret_core` and `crossings`. The
 whole circuit, with the logic co-simulated in ngspice, calibrates every level at the three locked
 corners (tt; ss, 3.0 V, 0 C; ff, 3.6 V, 70 C). Benches that hold the core simulate its C-extracted
@@ -51,7 +51,7 @@ says which.
 | Line regulation 3.0 to 3.6 V | 3 %/V | 0.90 %/V | extracted core, other blocks schematic | `namret`, `line` |
 | OFF current, fast | 10 nA | 1.01 nA | extracted core, other blocks schematic | `namret`, `off` |
 | Bias core start-up | 20 us | 1.70 us | extracted core | `namret_core`, `startup` |
-| Model against the extracted core, 0 to 70 C | ±1 % | +0.36 % | model and extracted core | `namret`, `model` |
+| Model against the extracted core, 0 to 70 C | ±1 % | +0.37 % | model and extracted core | `namret`, `model` |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL in Icarus | `namret`, `logic` |
 | Routed logic: violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 18.71 ns, 0.125 ns | OpenROAD flow | `namret`, `flow` |
 | Drawn core: DRC, LVS, area | 0, match | 0, match, 13,832 um2 | layout | `namret_core` |
