@@ -8,6 +8,12 @@ PYTHON    := $(VENV)/bin/python
 WRAPPER   := rtl/namret_ctrl_cosim.sv
 CTRL      := rtl/namret_ctrl.sv
 
+# drawn core
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
+CORE_GDS   := $(BUILD)/layout/namret_core.gds
+CORE_MAGIC := $(BUILD)/layout/namret_core_magic.gds
+
 .PHONY: all test logic cal-tt signoff clean layout layout-plot plots crossings-blocks flow model model-sweep
 
 MODEL_OSDI := $(BUILD)/model/namret_ref.osdi
@@ -48,10 +54,10 @@ logic:
 	python3 scripts/logic_bench.py --work $(BUILD)/logic
 
 # every level calibrating at the typical corner, whole circuit
-cal-tt: $(COSIM_LIB) $(PYTHON)
+cal-tt: $(COSIM_LIB) $(PYTHON) $(CORE_GDS)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/namret.toml cal --corner tt
 
-signoff: $(COSIM_LIB) $(MODEL_OSDI) $(PYTHON)
+signoff: $(COSIM_LIB) $(MODEL_OSDI) $(PYTHON) $(CORE_GDS)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/namret.toml
 
 # Sequencer through the kit's OpenROAD flow in build/flow, with its violations and slack
@@ -59,11 +65,6 @@ flow:
 	python3 flow/run_flow.py
 
 # Drawn core: Magic writes the GDS, then the resistors get the layers that Magic leaves out
-MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PY  := $(or $(PYTHON_EXE),python3)
-CORE_GDS    := $(BUILD)/layout/namret_core.gds
-CORE_MAGIC  := $(BUILD)/layout/namret_core_magic.gds
-
 layout: $(CORE_GDS)
 
 $(CORE_GDS): layout/namret_core.tcl layout/rtrim.tcl layout/netlist.tcl layout/resistor_layers.py \

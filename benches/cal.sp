@@ -4,4 +4,5 @@ Namret calibration, whole circuit
 .options method=gear reltol=1e-3
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 .include cal_rig.inc
+.include cal_run.inc
 .end

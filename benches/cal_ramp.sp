@@ -6,7 +6,10 @@ Namret calibration on a slow and on a stalled supply ramp, whole circuit
 .param release={t_up + 100u} stop_time={t_up + 130u}
 * the slow ramp has nothing faster than the clock's edges, which set their own steps
 .param max_step={ramp_case == 1 ? 1u : 200n}
-.options method=gear reltol=1e-4
+* reltol=1e-3 as in cal. The 1 ms ramp at slow then takes 7 minutes against about 20 at 1e-4, and still
+* reads +0.22 % and a t_ready of 22.7 us.
+.options method=gear reltol=1e-3
 Vdd vdd 0 pwl(0 0 {t_stall} 2.4 {t_stall + stall} 2.4 {t_up} {vdd})
 .include cal_rig.inc
+.include cal_run.inc
 .end

@@ -28,5 +28,6 @@ Cpin vref25 0 10p
 
 Xload 0 vref 0 0 sg13_hv_nmos w=20u l=2u ng=1
 Cdone done 0 5f
+Cfail fail 0 5f
 
-Xdut vdd vddl 0 on sel0 sel1 sel2 clk vref25 vref done namret
+Xdut vdd vddl 0 on sel0 sel1 sel2 clk vref25 vref done fail namret
