@@ -1,10 +1,10 @@
-// Calibration sequencer of the reference trim. Once ON has passed its two-flop synchroniser we
-// latch the level from SEL and enable the reference at code 100000 together with the comparators,
-// whose enable also holds the VREF pin low, then wait for READY. The trim is found by successive
-// approximation from the MSB, two cycles a bit, keeping each bit while CMP is high, and a low
-// SUPPLY_OK anywhere in the search or in the supply check after the LSB restarts it. The comparators
-// then go off and release the pin, and DONE rises a cycle later with the code and level held until
-// ON falls.
+// Calibration sequencer of the reference trim. Once ON is synchronised we latch the level from
+// SEL, enable the reference and the comparators at code 100000 and wait for READY, switching both
+// off for four cycles and trying again whenever READY has not come within 16 cycles. The trim is
+// then found by successive approximation from the MSB, two cycles a bit, and a code at either end
+// of the range gets one more comparison against the tap moved 3 % outwards, which passes it or
+// fails the calibration until ON falls. Any loss of READY or SUPPLY_OK from the first good supply
+// sample until ENC falls sends the sequencer back to the wait for READY.
 
 module namret_ctrl (
   input  logic       clk,
@@ -17,38 +17,51 @@ module namret_ctrl (
   output logic       enc,
   output logic [5:0] trim,
   output logic [4:0] lvl,
-  output logic       done
+  output logic       chk_hi,
+  output logic       chk_lo,
+  output logic       done,
+  output logic       fail
 );
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     IDLE,
     WAIT_READY,
+    POWER_OFF,
     SEARCH,
     CHECK,
+    END_CHECK,
+    END_PASS,
+    END_FAIL,
     RELEASE,
-    FINISHED
+    FINISHED,
+    FAILED
   } state_t;
 
   localparam logic [5:0] START_CODE = 6'b100000;
+  localparam logic [3:0] READY_WAIT = 4'd15;
+  localparam logic [3:0] OFF_TIME   = 4'd3;
 
   state_t     state;
   logic [1:0] on_sync;
   logic [1:0] ready_sync;
   logic       cmp_sample;
   logic       supply_sample;
+  logic       lost_sample;
   logic [1:0] wait_count;
+  logic [3:0] timer;
   logic [5:0] trial;
   logic [4:0] level;
+  logic       armed;
+  logic       loss;
+  logic       lost;
+  logic       restart;
 
-  // synchronisers
+  // ON synchroniser
   always_ff @(posedge clk or negedge on) begin
-    if (!on) begin
-      on_sync    <= 2'b00;
-      ready_sync <= 2'b00;
-    end else begin
-      on_sync    <= {on_sync[0], 1'b1};
-      ready_sync <= {ready_sync[0], ready};
-    end
+    if (!on)
+      on_sync <= 2'b00;
+    else
+      on_sync <= {on_sync[0], 1'b1};
   end
 
   // Decision timing. A trial code goes out on a rising edge and both comparators are sampled on
@@ -60,11 +73,29 @@ module namret_ctrl (
     if (!on) begin
       cmp_sample    <= 1'b0;
       supply_sample <= 1'b0;
+      lost_sample   <= 1'b0;
     end else begin
       cmp_sample    <= cmp;
       supply_sample <= supply_ok;
+      lost_sample   <= lost;
     end
   end
+
+  // Loss flag. While armed, a low READY or SUPPLY_OK sets it at once, however short, and it stays
+  // set until the sequencer restarts. The sequencer reads it only through lost_sample, because the
+  // flag can rise at any instant and, read directly, could restart some state registers and not
+  // others. A loss is thus acted on before any decision on a later sample, and one after the last
+  // sample before ENC falls is left alone, as the code is already decided and held.
+  assign loss = armed && !(ready && supply_ok);
+
+  always_ff @(posedge clk or posedge loss) begin
+    if (loss)
+      lost <= 1'b1;
+    else
+      lost <= lost && armed && !lost_sample;
+  end
+
+  assign restart = armed && (lost_sample || !supply_sample);
 
   // level decode
   always_comb begin
@@ -85,71 +116,150 @@ module namret_ctrl (
       enc        <= 1'b0;
       trim       <= 6'b000000;
       lvl        <= 5'b00000;
+      chk_hi     <= 1'b0;
+      chk_lo     <= 1'b0;
       done       <= 1'b0;
+      fail       <= 1'b0;
+      ready_sync <= 2'b00;
       wait_count <= 2'd0;
+      timer      <= 4'd0;
       trial      <= 6'b000000;
+      armed      <= 1'b0;
     end else begin
-      case (state)
-        IDLE: begin
-          if (on_sync[1]) begin
-            lvl   <= level;
-            en    <= 1'b1;
-            enc   <= 1'b1;
-            trim  <= START_CODE;
-            trial <= START_CODE;
-            state <= WAIT_READY;
+      ready_sync <= {ready_sync[0], ready};
+
+      // Back to the wait for READY with its synchroniser cleared, so that READY must be seen
+      // high again after the loss
+      if (restart) begin
+        trim       <= START_CODE;
+        trial      <= START_CODE;
+        chk_hi     <= 1'b0;
+        chk_lo     <= 1'b0;
+        ready_sync <= 2'b00;
+        timer      <= 4'd0;
+        armed      <= 1'b0;
+        state      <= WAIT_READY;
+      end else begin
+        case (state)
+          IDLE: begin
+            if (on_sync[1]) begin
+              lvl   <= level;
+              en    <= 1'b1;
+              enc   <= 1'b1;
+              trim  <= START_CODE;
+              trial <= START_CODE;
+              timer <= 4'd0;
+              state <= WAIT_READY;
+            end
           end
-        end
 
-        // The MSB code has been out since EN rose, and its sample falls 14 to 18 us after READY
-        WAIT_READY: begin
-          if (ready_sync[1]) begin
-            wait_count <= 2'd1;
-            state      <= SEARCH;
+          // The MSB code has been out since EN rose, and its sample falls 14 to 18 us after READY.
+          // We arm at once if the supply was already good, else the search waits for it.
+          WAIT_READY: begin
+            if (ready_sync[1]) begin
+              wait_count <= 2'd1;
+              armed      <= supply_sample;
+              state      <= SEARCH;
+            end else if (timer == READY_WAIT) begin
+              en    <= 1'b0;
+              enc   <= 1'b0;
+              timer <= 4'd0;
+              state <= POWER_OFF;
+            end else begin
+              timer <= timer + 4'd1;
+            end
           end
-        end
 
-        // After a restart the MSB waits a cycle longer than the other trials, so that its sample
-        // comes at least 8 us after SUPPLY_OK was seen high again and the reference has recovered.
-        SEARCH: begin
-          if (!supply_sample) begin
-            trim       <= START_CODE;
-            trial      <= START_CODE;
-            wait_count <= 2'd2;
-          end else if (wait_count != 2'd0) begin
-            wait_count <= wait_count - 2'd1;
-          end else begin
-            trim       <= (cmp_sample ? trim : (trim & ~trial)) | (trial >> 1);
-            trial      <= trial >> 1;
-            wait_count <= 2'd1;
-            if (trial[0])
-              state <= CHECK;
+          // core and comparators off for four cycles before the next try
+          POWER_OFF: begin
+            if (timer == OFF_TIME) begin
+              en    <= 1'b1;
+              enc   <= 1'b1;
+              timer <= 4'd0;
+              state <= WAIT_READY;
+            end else begin
+              timer <= timer + 4'd1;
+            end
           end
-        end
 
-        // Hold the comparators on for one more supply sample, taken 4 us after the last CMP sample,
-        // so that a dip which SUPPLY_OK reports late still restarts the search before DONE.
-        CHECK: begin
-          if (!supply_sample) begin
-            trim       <= START_CODE;
-            trial      <= START_CODE;
-            wait_count <= 2'd2;
-            state      <= SEARCH;
-          end else begin
-            enc   <= 1'b0;
-            state <= RELEASE;
+          // Until the first good SUPPLY_OK sample no decision is taken. The MSB sample then comes
+          // 8 us after that one, so that the reference has recovered with the supply.
+          SEARCH: begin
+            if (!armed) begin
+              if (supply_sample) begin
+                armed      <= 1'b1;
+                wait_count <= 2'd1;
+              end
+            end else if (wait_count != 2'd0) begin
+              wait_count <= wait_count - 2'd1;
+            end else begin
+              trim       <= (cmp_sample ? trim : (trim & ~trial)) | (trial >> 1);
+              trial      <= trial >> 1;
+              wait_count <= 2'd1;
+              if (trial[0])
+                state <= CHECK;
+            end
           end
-        end
 
-        RELEASE: begin
-          done  <= 1'b1;
-          state <= FINISHED;
-        end
+          // One more supply sample, taken 4 us after the last CMP sample, so that a dip which
+          // SUPPLY_OK reports late still restarts the search. A code at an end of the range
+          // then gets its end check with the tap moved 3 % outwards.
+          CHECK: begin
+            if (trim == 6'd63) begin
+              chk_hi     <= 1'b1;
+              wait_count <= 2'd1;
+              state      <= END_CHECK;
+            end else if (trim == 6'd0) begin
+              chk_lo     <= 1'b1;
+              wait_count <= 2'd1;
+              state      <= END_CHECK;
+            end else begin
+              enc   <= 1'b0;
+              armed <= 1'b0;
+              state <= RELEASE;
+            end
+          end
 
-        FINISHED: ;
+          // At 63 a high CMP puts VREF 3 % or more above the tap, at 0 a low one puts it more
+          // than 3 % below
+          END_CHECK: begin
+            if (wait_count != 2'd0)
+              wait_count <= wait_count - 2'd1;
+            else if (cmp_sample == chk_hi)
+              state <= END_FAIL;
+            else
+              state <= END_PASS;
+          end
 
-        default: state <= IDLE;
-      endcase
+          // The verdict waits for one more supply sample, as the LSB does
+          END_PASS: begin
+            enc    <= 1'b0;
+            chk_hi <= 1'b0;
+            chk_lo <= 1'b0;
+            armed  <= 1'b0;
+            state  <= RELEASE;
+          end
+
+          END_FAIL: begin
+            en     <= 1'b0;
+            enc    <= 1'b0;
+            chk_hi <= 1'b0;
+            chk_lo <= 1'b0;
+            armed  <= 1'b0;
+            fail   <= 1'b1;
+            state  <= FAILED;
+          end
+
+          RELEASE: begin
+            done  <= 1'b1;
+            state <= FINISHED;
+          end
+
+          FINISHED, FAILED: ;
+
+          default: state <= IDLE;
+        endcase
+      end
     end
   end
 

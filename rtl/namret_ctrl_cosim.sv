@@ -2,7 +2,7 @@
 
 module namret_ctrl_cosim (
   input  logic [7:0]  digital_in,
-  output logic [13:0] digital_out
+  output logic [16:0] digital_out
 );
 
   namret_ctrl ctrl (
@@ -12,11 +12,14 @@ module namret_ctrl_cosim (
     .ready     (digital_in[2]),
     .cmp       (digital_in[1]),
     .supply_ok (digital_in[0]),
-    .en        (digital_out[13]),
-    .enc       (digital_out[12]),
-    .trim      (digital_out[11:6]),
-    .lvl       (digital_out[5:1]),
-    .done      (digital_out[0])
+    .en        (digital_out[16]),
+    .enc       (digital_out[15]),
+    .trim      (digital_out[14:9]),
+    .lvl       (digital_out[8:4]),
+    .chk_hi    (digital_out[3]),
+    .chk_lo    (digital_out[2]),
+    .done      (digital_out[1]),
+    .fail      (digital_out[0])
   );
 
 endmodule

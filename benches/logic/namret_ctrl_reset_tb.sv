@@ -14,29 +14,32 @@ module namret_ctrl_reset_tb;
   logic       supply_ok;
   wire        en;
   wire        enc;
-  wire        done;
   wire  [5:0] trim;
   wire  [4:0] lvl;
+  wire        chk_hi;
+  wire        chk_lo;
+  wire        done;
+  wire        fail;
 
   namret_ctrl dut (
-    .clk, .on, .sel, .ready, .cmp, .supply_ok, .en, .enc, .trim, .lvl, .done
+    .clk, .on, .sel, .ready, .cmp, .supply_ok, .en, .enc, .trim, .lvl, .chk_hi, .chk_lo, .done, .fail
   );
 
-  logic [13:0] unknown = 14'b0;
+  logic [16:0] unknown = 17'b0;
   integer      bit_index;
   integer      count;
 
   task automatic collect();
-    logic [13:0] outputs;
-    outputs = {en, enc, trim, lvl, done};
-    for (bit_index = 0; bit_index < 14; bit_index++)
+    logic [16:0] outputs;
+    outputs = {en, enc, trim, lvl, chk_hi, chk_lo, done, fail};
+    for (bit_index = 0; bit_index < 17; bit_index++)
       if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
         unknown[bit_index] = 1'b1;
   endtask
 
   initial begin
     #(PERIOD);
-    if (^{en, enc, trim, lvl, done} !== 1'bx)
+    if (^{en, enc, trim, lvl, chk_hi, chk_lo, done, fail} !== 1'bx)
       $fatal(1, "the outputs are known before the reset, so the test starts from no unknown state");
 
     // ON low with the clock and every other input unknown: the reset must need no edge
@@ -55,9 +58,10 @@ module namret_ctrl_reset_tb;
     collect();
 
     count = 0;
-    for (bit_index = 0; bit_index < 14; bit_index++)
+    for (bit_index = 0; bit_index < 17; bit_index++)
       count += unknown[bit_index];
-    $display("reset test finished: outputs en, enc, trim[5:0], lvl[4:0], done; unknown %b", unknown);
+    $display("reset test finished: outputs en, enc, trim[5:0], lvl[4:0], chk_hi, chk_lo, done, fail; unknown %b",
+             unknown);
     $display("unknown_outputs = %0d", count);
     $finish;
   end
