@@ -22,19 +22,44 @@ Vlevel nlevel 0 {level}
 Vrawcode nraw 0 {rawcode}
 
 * logic-side inputs through kit buffers
+* The .control steps the DC sources with alter, which gives ngspice no breakpoint. A bare step into a
+* buffer stopped the search with "Timestep too small", so each stepped source reaches its buffer
+* through 20 ns of RC.
 Ven en_src 0 pwl(0 0 10u 0 10.1u {vddl})
-Venc enc_src 0 dc 0
-Vt0 t0_src 0 dc 0
-Vt1 t1_src 0 dc 0
-Vt2 t2_src 0 dc 0
-Vt3 t3_src 0 dc 0
-Vt4 t4_src 0 dc 0
-Vt5 t5_src 0 dc 0
+Venc enc_step 0 dc 0
+Vt0 t0_step 0 dc 0
+Vt1 t1_step 0 dc 0
+Vt2 t2_step 0 dc 0
+Vt3 t3_step 0 dc 0
+Vt4 t4_step 0 dc 0
+Vt5 t5_step 0 dc 0
+Vchkhi chkhi_step 0 dc 0
+Vchklo chklo_step 0 dc 0
 Vl0 l0_src 0 {lsel == 0 ? vddl : 0}
 Vl1 l1_src 0 {lsel == 1 ? vddl : 0}
 Vl2 l2_src 0 {lsel == 2 ? vddl : 0}
 Vl3 l3_src 0 {lsel == 3 ? vddl : 0}
 Vl4 l4_src 0 {lsel == 4 ? vddl : 0}
+
+Rsenc enc_step enc_src 10k
+Rst0 t0_step t0_src 10k
+Rst1 t1_step t1_src 10k
+Rst2 t2_step t2_src 10k
+Rst3 t3_step t3_src 10k
+Rst4 t4_step t4_src 10k
+Rst5 t5_step t5_src 10k
+Rschkhi chkhi_step chkhi_src 10k
+Rschklo chklo_step chklo_src 10k
+Csenc enc_src 0 2p
+Cst0 t0_src 0 2p
+Cst1 t1_src 0 2p
+Cst2 t2_src 0 2p
+Cst3 t3_src 0 2p
+Cst4 t4_src 0 2p
+Cst5 t5_src 0 2p
+Cschkhi chkhi_src 0 2p
+Cschklo chklo_src 0 2p
+
 Xben en en_src vddl 0 sg13g2_buf_1
 Xbenc enc enc_src vddl 0 sg13g2_buf_1
 Xbt0 t0 t0_src vddl 0 sg13g2_buf_1
@@ -48,6 +73,8 @@ Xbl1 l1 l1_src vddl 0 sg13g2_buf_1
 Xbl2 l2 l2_src vddl 0 sg13g2_buf_1
 Xbl3 l3 l3_src vddl 0 sg13g2_buf_1
 Xbl4 l4 l4_src vddl 0 sg13g2_buf_1
+Xbchkhi chkhi chkhi_src vddl 0 sg13g2_buf_1
+Xbchklo chklo chklo_src vddl 0 sg13g2_buf_1
 
 * shared reference over its line
 Vr25 r25_src 0 2.5
@@ -57,18 +84,26 @@ Cpin vref25 0 10p
 * master-stage OTA input
 Xload 0 vref 0 0 sg13_hv_nmos w=20u l=2u ng=1
 
-Xdut vdd vddl 0 vref25 vref en enc t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 ready cmp supok namret_analog
+Xdut vdd vddl 0 vref25 vref en enc t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 chkhi chklo ready cmp supok
++ namret_analog
 
 .control
-save v(vref) v(vdd) v(cmp) v(vddl) v(nlevel) v(nraw) v(xdut.tap) v(vref25)
+save v(vref) v(vdd) v(cmp) v(vddl) v(nlevel) v(nraw) v(xdut.tap) v(vref25) i(vr25) i(vsupply)
 if $?search_temp
   option temp=$search_temp
 end
+
+* A transient that stops early leaves every later measure at its old value, so each step checks
+* that it reached its end, and a stopped search prints nothing.
+let stopped = 0
 
 * power-up at the code of nominal R, EN rising at 10 us
 stop when time > 10u
 tran 50n 2m 0 200n
 let last = length(time) - 1
+if time[last] lt 10u
+  let stopped = 1
+end
 let vl = v(vddl)[last]
 let level = v(nlevel)[last]
 let code = v(nraw)[last]
@@ -80,6 +115,9 @@ end
 delete all
 stop when time > 30u
 resume
+if time[length(time) - 1] lt 30u
+  let stopped = 1
+end
 meas tran vref_raw avg v(vref) from=26u to=30u
 let vref_raw_pct = 100*(vref_raw/level - 1)
 
@@ -95,12 +133,29 @@ let now = 38u
 delete all
 stop when time > $&now
 resume
+if time[length(time) - 1] lt now
+  let stopped = 1
+end
+
+* own line current and supply current, settled with the comparators on
+meas tran line_avg avg i(vr25) from=34u to=38u
+meas tran idd_search avg i(vsupply) from=34u to=38u
+let line_pa = 1e12*abs(line_avg)
+let idd_search_ua = -1e6*idd_search
+if $?line_copies
+  let sink = $line_copies*abs(line_avg)
+  alter isink dc = $&sink
+end
+
 foreach b 5 4 3 2 1 0
   let now = now + 4u
   delete all
   stop when time > $&now
   resume
   let last = length(time) - 1
+  if time[last] lt now
+    let stopped = 1
+  end
   if v(cmp)[last] lt vl/2
     let code = code - 2^$b
   end
@@ -115,13 +170,58 @@ foreach b 5 4 3 2 1 0
 end
 let tap_ratio_pct = 100*(v(xdut.tap)[last]/v(vref25)[last]/(level/2.5) - 1)
 
-* comparators off, calibrated VREF
+* end of range: one more decision against a tap 3 % further out
+let failed = 0
+if code eq 63
+  alter vchkhi dc = $&vl
+end
+if code eq 0
+  alter vchklo dc = $&vl
+end
+if code eq 63 or code eq 0
+  let now = now + 8u
+  delete all
+  stop when time > $&now
+  resume
+  let last = length(time) - 1
+  if time[last] lt now
+    let stopped = 1
+  end
+  if code eq 63 and v(cmp)[last] gt vl/2
+    let failed = 1
+  end
+  if code eq 0 and v(cmp)[last] lt vl/2
+    let failed = 1
+  end
+end
+
+* comparators and divider off, calibrated VREF
 alter venc dc = 0
+alter vchkhi dc = 0
+alter vchklo dc = 0
 let from = now + 6u
 let now = now + 10u
 delete all
 stop when time > $&now
 resume
+if time[length(time) - 1] lt now
+  let stopped = 1
+end
 meas tran vref_cal avg v(vref) from=$&from to=$&now
+meas tran idd_cal avg i(vsupply) from=$&from to=$&now
 let vref_err_pct = 100*(vref_cal/level - 1)
+let idd_cal_ua = -1e6*idd_cal
+let misjudged = 0
+if abs(vref_err_pct) le 3 and failed eq 1
+  let misjudged = 1
+end
+if abs(vref_err_pct) gt 3 and failed eq 0
+  let misjudged = 1
+end
+
+if stopped eq 1
+  echo "search stopped early, no figures"
+  quit
+end
+print line_pa idd_search_ua idd_cal_ua failed misjudged
 .endc

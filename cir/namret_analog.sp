@@ -1,6 +1,6 @@
 * namret_analog: every analog block, logic-side nets at VDDL
 .subckt namret_analog vdd vddl vss vref25 vref en enc trim0 trim1 trim2 trim3 trim4 trim5
-+ lvl0 lvl1 lvl2 lvl3 lvl4 ready cmp supok
++ lvl0 lvl1 lvl2 lvl3 lvl4 chkhi chklo ready cmp supok
 
 * up-shifters
 Xls_en en en_h enb_h vdd vddl vss lsup
@@ -16,6 +16,8 @@ Xls_l1 lvl1 lvl_h1 lvlb_h1 vdd vddl vss lsup
 Xls_l2 lvl2 lvl_h2 lvlb_h2 vdd vddl vss lsup
 Xls_l3 lvl3 lvl_h3 lvlb_h3 vdd vddl vss lsup
 Xls_l4 lvl4 lvl_h4 lvlb_h4 vdd vddl vss lsup
+Xls_chkhi chkhi chkhi_h chkhib_h vdd vddl vss lsup
+Xls_chklo chklo chklo_h chklob_h vdd vddl vss lsup
 
 * core
 Xcore vdd vss en_h enb_h trimb_h0 trimb_h1 trimb_h2 trimb_h3 trimb_h4 trimb_h5
@@ -23,8 +25,8 @@ Xcore vdd vss en_h enb_h trimb_h0 trimb_h1 trimb_h2 trimb_h3 trimb_h4 trimb_h5
 Xsw vref_core vref enc_h encb_h vdd vss vrefsw
 
 * calibration-only blocks
-Xdiv vref25 tap enc_h encb_h lvl_h0 lvl_h1 lvl_h2 lvl_h3 lvl_h4
-+ lvlb_h0 lvlb_h1 lvlb_h2 lvlb_h3 lvlb_h4 vdd vss rdiv
+Xdiv vref25 tap enc_h encb_h chkhi_h chkhib_h chklo_h chklob_h pb
++ lvl_h0 lvl_h1 lvl_h2 lvl_h3 lvl_h4 lvlb_h0 lvlb_h1 lvlb_h2 lvlb_h3 lvlb_h4 vdd vss rdiv
 Xsense vdd sense enc_h vss vdd_sense
 Xcmp_ref vref_core tap cmp_h enc_h encb_h pb vdd vss cmp
 Xcmp_sup sense vref25 supok_h enc_h encb_h pb vdd vss cmp

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Writes cir/rdiv.sp, the buffered rhigh divider with its tap and feedback muxes."""
+import sys
+from pathlib import Path
+
+UNIT_L = 300.0
+TAIL_UNITS = 8
+
+# The OTA sources the string current through its input imbalance, so its feedback input sits a few mV
+# below VREF25 in every mode. We place each feedback node that fraction lower in the string.
+LAG = 0.0024
+
+# nodes above s24, in units from VSS: CHKHI feedback, normal feedback, 2.5 V tap, top (CHKLO feedback)
+NODES = [
+    ("fhi", 25 * (1 - LAG) / 1.03),
+    ("fnorm", 25 * (1 - LAG)),
+    ("s25", 25.0),
+    ("top", 25 * (1 - LAG) / 0.97),
+]
+
+
+def strip(name, top, bottom, units, note=""):
+    length = f"{UNIT_L * units:.2f}".rstrip("0").rstrip(".")
+    note = f"  $ {note}" if note else ""
+    return f"{name} {top} {bottom} vss rhigh w=1u l={length}u b=0{note}"
+
+
+def string_lines():
+    lines = ["* string, node sK sits K units above VSS"]
+    below = [("s24", 24.0)] + NODES[:-1]
+    for (bottom, low), (top, high) in reversed(list(zip(below, NODES))):
+        lines.append(strip(f"XR{top}", top, bottom, high - low, f"up to {high:.4f} units"))
+    nodes = [f"s{k}" for k in range(24, 0, -1)] + ["vss"]
+    for k in range(24):
+        note = ""
+        if k == 0:
+            note = f"1 um wide for matching, {UNIT_L:g} um sets the string current"
+        lines.append(strip(f"XR{24 - k}", nodes[k], nodes[k + 1], 1.0, note))
+    return lines
+
+
+OTA = """
+* bias copy from the core
+XMBP1 pc   pb   vdd  vdd  sg13_hv_pmos w=4u l=4u ng=1     $ same size as the core diode, 0.5 uA at tt
+XMBP2 pc   pb   vdd  vdd  sg13_hv_pmos w=4u l=4u ng=1     $ second copy, 1 uA into the mirror
+XMBE  nb   encb pc   vdd  sg13_hv_pmos w=2u l=0.5u ng=1   $ enable switch
+XMBD1 nb   nb   vss  vss  sg13_hv_nmos w=2u l=4u ng=1     $ mirror unit, long L for accuracy
+XMBD2 nb   nb   vss  vss  sg13_hv_nmos w=2u l=4u ng=1     $ mirror unit
+XMBK  nb   encb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1   $ holds the mirror off when disabled
+
+* tail
+{tail}
+XMTS  ts   enc  vss  vss  sg13_hv_nmos w=4u l=0.5u ng=1   $ opens the tail when disabled
+
+* input pair, VREF25 on XM1 and the feedback node on XM2
+XM1   d1   vref25 tail vss sg13_hv_nmos w=40u l=4u ng=4   $ 160 um2 for 0.8 mV sigma across the pair, weak inversion
+XM2   top  fb   tail vss  sg13_hv_nmos w=40u l=4u ng=4    $ matched to XM1
+
+* mirror load
+XM3   d1   d1   vdd  vdd  sg13_hv_pmos w=40u l=4u ng=4    $ wide for a low saturation voltage, top reaches VDD - 0.35 V at slow
+XM4   top  d1   vdd  vdd  sg13_hv_pmos w=40u l=4u ng=4    $ matched to XM3
+
+* disable clamps
+XMPU  d1   enc  vdd  vdd  sg13_hv_pmos w=1u l=0.5u ng=1   $ mirror gates to VDD
+XMPD  top  encb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1   $ string top low, so the string draws nothing
+XMFD  fb   encb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1   $ the PMOS mux opens near 0 V, so fb is held low here
+
+* feedback mux: fhi in CHKHI, top in CHKLO, fnorm otherwise
+XMFH  fb   chkhib fhi vdd sg13_hv_pmos w=1u l=0.5u ng=1   $ carries no current, only the gate of XM2
+XMFL  fb   chklob top vdd sg13_hv_pmos w=1u l=0.5u ng=1
+XMFN1 fb   chkhi fn   vdd sg13_hv_pmos w=1u l=0.5u ng=1   $ two in series, on only with both checks low
+XMFN2 fn   chklo fnorm vdd sg13_hv_pmos w=1u l=0.5u ng=1
+
+* tap mux, NMOS up to 1.5 V and PMOS from 1.8 V
+XMS0  tap  lvl0  s10  vss  sg13_hv_nmos w=1u l=0.5u ng=1  $ 2 V of gate drive at slow
+XMS1  tap  lvl1  s15  vss  sg13_hv_nmos w=2u l=0.5u ng=1  $ 1.5 V of gate drive and body effect, so twice as wide
+XMS2  tap  lvlb2 s18  vdd  sg13_hv_pmos w=2u l=0.5u ng=1  $ lowest PMOS tap, twice as wide
+XMS3  tap  lvlb3 s20  vdd  sg13_hv_pmos w=1u l=0.5u ng=1
+XMS4  tap  lvlb4 s25  vdd  sg13_hv_pmos w=1u l=0.5u ng=1
+
+* wire load estimates
+C1 tap  vss 5f
+C2 top  vss 5f
+C3 fb   vss 3f
+C4 fn   vss 1f
+C5 d1   vss 3f
+C6 tail vss 3f
+C7 nb   vss 2f
+C8 pc   vss 1f
+C9 ts   vss 1f
+C10 s10 vss 2f
+C11 s15 vss 2f
+C12 s18 vss 2f
+C13 s20 vss 2f
+C14 s25 vss 2f
+C15 fhi vss 2f
+C16 fnorm vss 2f
+"""
+
+
+def tail_lines():
+    lines = []
+    for k in range(TAIL_UNITS):
+        note = f"  $ {TAIL_UNITS} mirror units, {TAIL_UNITS / 4:g} uA at tt" if k == 0 else ""
+        lines.append(f"XMT{k + 1}  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1{note}")
+    return "\n".join(lines)
+
+
+def main():
+    lines = [
+        "* rdiv: buffered rhigh divider, taps at 10, 15, 18, 20 and 25 units (written by cir/rdiv_gen.py)",
+        "",
+        ".subckt rdiv vref25 tap enc encb chkhi chkhib chklo chklob pb lvl0 lvl1 lvl2 lvl3 lvl4",
+        "+ lvlb0 lvlb1 lvlb2 lvlb3 lvlb4 vdd vss",
+        "",
+    ]
+    lines += string_lines()
+    lines += OTA.format(tail=tail_lines()).split("\n")
+    lines += [".ends rdiv", ""]
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("rdiv.sp")
+    out.write_text("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
