@@ -32,6 +32,7 @@ module namret_ctrl (
     END_CHECK,
     END_PASS,
     END_FAIL,
+    CLAMP,
     RELEASE,
     FINISHED,
     FAILED
@@ -240,14 +241,21 @@ module namret_ctrl (
             state  <= RELEASE;
           end
 
+          // The core goes off a cycle before the pin switch closes, because the core's VREF node
+          // still holds the end code's value until its clamp has pulled it down, and closing both
+          // at once put 1.75 V on the pin for a moment
           END_FAIL: begin
             en     <= 1'b0;
-            enc    <= 1'b0;
             chk_hi <= 1'b0;
             chk_lo <= 1'b0;
             armed  <= 1'b0;
-            fail   <= 1'b1;
-            state  <= FAILED;
+            state  <= CLAMP;
+          end
+
+          CLAMP: begin
+            enc   <= 1'b0;
+            fail  <= 1'b1;
+            state <= FAILED;
           end
 
           RELEASE: begin

@@ -74,6 +74,7 @@ module namret_ctrl_tb;
   real        ready_rose_at     = -1.0;
   real        supply_fell_at    = 0.0;
   real        latest_long_low   = -2.0;
+  real        supply_rose_at    = -1.0;
   real        loss_started_at   = -1.0;
   logic       reset_seen        = 1'b0;
   logic [15:0] states_reset     = 16'b0;
@@ -176,7 +177,13 @@ module namret_ctrl_tb;
     if (on === 1'b1) begin
       en_fell_at = $realtime;
       #0.001;
-      if (fail !== 1'b1) begin
+      if (enc === 1'b1) begin
+        // a failed end check: the core goes off first, and the pin switch closes a cycle later
+        check(fail !== 1'b1, "EN falls before FAIL rises");
+        #(PERIOD);
+        if (on === 1'b1)
+          check(enc === 1'b0 && fail === 1'b1, "ENC falls and FAIL rises one cycle after EN on a failure");
+      end else if (fail !== 1'b1) begin
         check(enc === 1'b0, "ENC falls with EN");
         check($realtime - en_rose_at > 16.0 * PERIOD - 1.0, "a try waits 16 cycles for READY");
         check(!(ready === 1'b1 && $realtime - ready_rose_at > 3.0 * PERIOD), "no new try while READY is up");
@@ -213,8 +220,11 @@ module namret_ctrl_tb;
       enc_fell_at = $realtime;
 
   always @(en or enc)
-    if (on === 1'b1 && enc === 1'b1 && en !== 1'b1)
-      check(1'b0, "ENC high only with EN");
+    if (on === 1'b1 && enc === 1'b1 && en !== 1'b1) begin
+      #(PERIOD + 1.0);
+      if (on === 1'b1)
+        check(enc === 1'b0 && fail === 1'b1, "ENC high without EN only in the cycle before FAIL");
+    end
 
   // end checks: one side at a time, at its own end of the range, with the comparators on
   always @(chk_hi or chk_lo or enc or trim) begin
@@ -231,8 +241,8 @@ module namret_ctrl_tb;
   always @(negedge chk_hi or negedge chk_lo) begin
     #0.001;
     if (on === 1'b1)
-      check((enc === 1'b0 && en === 1'b1) || fail === 1'b1 || trim === START_CODE,
-            "an end check ends in a pass with ENC, a failure or a restart");
+      check((enc === 1'b0 && en === 1'b1) || (en === 1'b0 && enc === 1'b1) || trim === START_CODE,
+            "an end check ends in a pass with ENC, a failure with EN or a restart");
   end
 
   // A SUPPLY_OK low of a whole cycle or more, with the comparators on, must restart the search
@@ -240,17 +250,25 @@ module namret_ctrl_tb;
     if (on === 1'b1 && enc === 1'b1)
       supply_fell_at = $realtime;
 
-  always @(posedge supply_ok or negedge enc)
+  // A low still under way when ENC falls counts too, one that has ended does not
+  always @(posedge supply_ok) begin
     if (on === 1'b1 && supply_fell_at >= on_rose_at && $realtime - supply_fell_at >= PERIOD)
+      latest_long_low = supply_fell_at;
+    supply_rose_at = $realtime;
+  end
+
+  always @(negedge enc)
+    if (on === 1'b1 && supply_fell_at >= on_rose_at && supply_rose_at < supply_fell_at
+        && $realtime - supply_fell_at >= PERIOD)
       latest_long_low = supply_fell_at;
 
   // What DONE or FAIL must agree with: the model's VREF at the final code. The last sample that
-  // the result rests on falls 1.5 cycles before DONE and half a cycle before FAIL.
+  // the result rests on falls 1.5 cycles before DONE and before FAIL.
   task automatic check_result(input logic passed);
     real    last_sample_at;
     integer index;
     index = level_of(captured_sel);
-    last_sample_at = $realtime - (passed ? 1.5 : 0.5) * PERIOD;
+    last_sample_at = $realtime - 1.5 * PERIOD;
     check(analog.should_pass(index, run_vdd) === passed,
           $sformatf("%s at code %0d, VREF %0.4f V against the tap %0.4f V", passed ? "DONE" : "FAIL", trim,
                     analog.vref_volts(index, trim, run_vdd), analog.tap_volts(index)));
