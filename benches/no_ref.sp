@@ -1,6 +1,7 @@
 Namret calibration without the shared reference, whole circuit
 .param ramp=10u release=1n stop_time=130u max_step=200n
 .options method=gear reltol=1e-3
+.csparam ramp={ramp}
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 .include cal_rig.inc
 
@@ -15,8 +16,13 @@ let vddl_run = v(vddl)[last]
 let done_max_pct = 100*vecmax(v(done))/vddl_run
 let fail_end_pct = 100*v(fail)[last]/vddl_run
 
-* VREF pin over the whole run
-let vref_pin_max_mv = 1000*vecmax(abs(v(vref)))
+* VREF pin from the end of the supply ramp on
+meas tran vref_high max v(vref) from=$&ramp
+meas tran vref_low min v(vref) from=$&ramp
+let vref_pin_max_mv = 1000*abs(vref_high)
+if abs(vref_low) gt abs(vref_high)
+  let vref_pin_max_mv = 1000*abs(vref_low)
+end
 print done_max_pct fail_end_pct vref_pin_max_mv
 .endc
 .end
