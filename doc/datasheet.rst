@@ -11,6 +11,8 @@ copy of twice that current flows into the selected branch of the reference array
 VREF. The trim changes R in 64 binary steps. A successive-approximation search in the logic compares
 VREF with a tap of the shared reference and keeps the largest code whose VREF is at or above the tap.
 While it searches, a switch holds the VREF pin low, so a master stage sees nothing of the trial steps.
+DONE rises only on a VREF that the macro has checked against the reference as it is present. A
+calibration that cannot bring VREF within 3 % of its tap raises FAIL instead and keeps the pin low.
 
 .. image:: plots/calibration_tt.png
 
@@ -26,9 +28,10 @@ VSS        ground
 ON         input      VDDL          high runs, low cuts every branch; each rise starts a calibration
 SEL[2:0]   input      VDDL          level: 0 to 4 give 1.0, 1.5, 1.8, 2.0, 2.5 V, and 5 to 7 give 1.0 V
 CLK        input      VDDL          250 kHz
-VREF25     input      analog        shared 2.5 V reference, needed from ON's rise until DONE
+VREF25     input      analog        shared 2.5 V reference, needed from ON's rise until DONE or FAIL
 VREF       output     analog        the reference, for a gate load (the master-stage OTA input)
-DONE       output     VDDL          calibration finished, VREF valid and code held
+DONE       output     VDDL          calibration passed, VREF valid and code held
+FAIL       output     VDDL          calibration failed, VREF held low, until ON falls
 =========  =========  ============  ====================================================================
 
 The following rules are part of the interface, and no bench runs outside them.
@@ -39,12 +42,36 @@ The following rules are part of the interface, and no bench runs outside them.
   to allow strapping.
 * SEL must be stable from before ON rises until DONE. The level is captured once ON has passed its
   two-flop synchroniser, which is 4 to 12 us after the pin rises.
-* VREF25 must be present from ON's rise until DONE. Without it the search ends at code 63 and DONE still
-  rises.
 * VREF is held low from ON's rise until one cycle before DONE, and is valid when DONE rises. It may drive
   only a gate: the pin switch has up to 7.5 kOhm on (2.0 V level, slow corner), and nothing may draw DC
   current from the pin.
 * A change of level needs an ON cycle.
+
+What DONE vouches for
+~~~~~~~~~~~~~~~~~~~~~
+
+DONE means that VREF lies within 3 % of the tap of VREF25 as it was while the macro calibrated, checked
+by the macro's own comparator. It does not vouch for VREF25 itself. The macro has no reference of its
+own that could tell a line a few percent off (its untrimmed spread is -7.0 to +5.8 % at 3 sigma), so a
+line that sits at 2.3 V while a copy calibrates gives a VREF about 8 % low with DONE high. The substrate
+must therefore drive VREF25 at 2.5 V whenever any copy may calibrate, and must pull it to VSS when it
+stops driving it. A floating line droops through every value, and no copy can see that.
+
+With the line at VSS a calibration fails. The search then ends at code 63, the end check finds VREF far
+above its tap, and FAIL rises (``no_ref`` bench). A copy that fails stays failed until ON falls, so a
+level change after start-up needs the line driven again before ON rises.
+
+Shared reference line
+~~~~~~~~~~~~~~~~~~~~~
+
+VREF25 reaches only two gates in each copy: the divider's buffer and the supply comparator. The divider
+string hangs on the buffer's output and is powered from VDD, so a calibrating copy draws only gate
+current from the line, and an unpowered or OFF copy draws only leakage (``line_load_calibrating`` and
+``line_load_unpowered``, figures below). The line's own drop then comes from the copies' leakage and
+gate currents alone, so N copies on a line of resistance R lose N x I x R. We budget 0.2 % of the
+2.5 V level (5 mV) for that drop, which the figures below leave with a margin of many decades for a
+million copies on any line of practical resistance. The ``shared_line`` bench runs one copy's search
+with a sink of fifteen times its own line current on the same 5 kOhm line.
 
 Absolute ratings
 ----------------
@@ -84,12 +111,31 @@ raises once its loop runs.
 Each bit from the MSB is set and, two cycles later, cleared if VREF is below the tap. CMP and SUPPLY_OK
 (VDD above 2.90 V) are sampled together on the falling clock edge in the middle of the second cycle,
 6 us after the trial code changed. The ``decision`` bench measures a one-code step at the calibrated code
-at 2.66 us at most
-(tt, SEL 4), so each decision has more than 3 us to spare against the 6 us. Each sample then has
-half a cycle to resolve before the decision. A SUPPLY_OK that is low at any sample restarts the search
-from 100000, and the MSB after a restart gets one cycle more. After the LSB the logic takes one more
-supply sample, 4 us after the last decision's, and restarts the search if it is low. Only then does ENC
-fall, which releases the pin, and DONE rises one cycle later. The code is held until ON falls.
+at 2.66 us at most (tt, SEL 4), so each decision has more than 3 us to spare against the 6 us. Each
+sample then has half a cycle to resolve before the decision. After the LSB the logic takes one more
+supply sample, 4 us after the last decision's. Only then does ENC fall, which releases the pin, and DONE
+rises one cycle later. The code is held until ON falls.
+
+The search brackets its result. A final code c from 1 to 62 has VREF(c) at or above the tap and
+VREF(c + 1) below it, so VREF lies within one step (0.3 to 1.9 % of the level) above the tap. At the ends
+of the range one side of the bracket is missing, so the logic takes one more decision there, exactly like
+a trial, with every tap of the divider moved 3 % outwards (CHK_HI at code 63, CHK_LO at code 0). At code
+63 a VREF at or above 1.03 times the tap fails the calibration, and at code 0 a VREF below 0.97 times the
+tap does. A copy whose mismatch takes it to an end of the range but still within 3 % passes. A failure
+drops EN first, so that the core clamps its VREF node, then a cycle later drops ENC and raises FAIL. The
+pin stays held low, the comparators and dividers are off, and FAIL holds until ON falls.
+
+Two more rules guard the search against its surroundings.
+
+* The wait for READY is bounded. If READY has not been seen 16 cycles after EN rose, the logic drops EN
+  and ENC for four cycles and then tries again, for as long as ON is high. FAIL stays low while it
+  retries, because a core that has not started yet (on a slow supply ramp, for example) is no failed
+  calibration.
+* Any loss of the supply or of the core during the search restarts it. From the first good SUPPLY_OK
+  sample until ENC falls, a low READY or SUPPLY_OK at any instant, however short, sets a flag
+  asynchronously. The flag is sampled with CMP, and the next rising edge takes the logic back to code
+  100000 and the wait for READY, with its synchroniser cleared. A loss after the last sample leaves the
+  result alone, because the code is then already decided.
 
 ==============================================  ==================
 Step                                            Time
@@ -98,8 +144,10 @@ ON rising to EN and ENC (synchroniser)          3 clock edges
 READY rising to the MSB decision                5 clock edges
 each further decision                           2 cycles
 LSB decision to ENC falling (supply check)      1 cycle
+end check at code 0 or 63, when taken           3 cycles more
 ENC falling to DONE                             1 cycle
-SUPPLY_OK low to the MSB decision, on restart   at least 3 cycles
+EN falling to FAIL, on a failed end check       1 cycle
+READY absent to the next try                    16 cycles, then 4 off
 ==============================================  ==================
 
 With ON rising at the start of a 10 us VDD ramp, DONE rises at 78 us (``cal`` at tt). The logic bench
@@ -513,26 +561,32 @@ ON                         asynchronous reset, 20 ns from the pin to every regis
 SEL[2:0]                   static from before ON rises, 20 ns bound, no hold check
 READY                      two-flop synchroniser, 20 ns bound to the first stage, no hold check
 CMP, SUPPLY_OK             sampled on the falling edge, 20 ns bound, no hold check
-EN, ENC, TRIM, LVL, DONE   settled within 20 ns of the clock edge at CLK
+READY, SUPPLY_OK           through one gate to the loss flag's asynchronous set, 20 ns bound
+EN, ENC, TRIM, LVL, CHK    settled within 20 ns of the clock edge at CLK
+DONE, FAIL                 settled within 20 ns of the clock edge at CLK
 =========================  ==========================================================================
 
 The inputs carry a zero input delay against CLK only to give the bound a start point. The down-shifters
 drive READY, CMP and SUPPLY_OK through an sg13g2_inv_1, and CLK, ON and SEL are driven by an
-sg13g2_buf_4. Each output into an up-shifter is loaded with 5 fF, and DONE with 10 fF.
+sg13g2_buf_4. Each output into an up-shifter is loaded with 5 fF, and DONE and FAIL with 10 fF.
 
 Logic verification
 ~~~~~~~~~~~~~~~~~~
 
 ``make logic`` (the ``logic`` bench) runs the sequencer in Icarus against a behavioural model of the
 analog side: a falling VREF table for each level with uneven steps and a random crossing, sometimes
-past either end of the range, a comparator that is random for a settling time after every change, a
-SUPPLY_OK gated by ENC with a random delay, READY after EN, and VREF25 present or absent. From a fixed
-seed it runs 308 cases with 3124 checks: the final code is the one with the lowest VREF at or above the
-tap, DONE rises once and the code is then held, ENC falls one cycle before DONE, a fall of SUPPLY_OK
-restarts the search (dips swept in 1 us steps over the last two decisions), ON low resets at any state,
-SEL is taken at capture and ignored after, and without VREF25 the search ends at code 63 with DONE
-high. The reset test starts from every register and input unknown, drives ON low, and counts the
-outputs that are still X or Z.
+past either end of the range by a chosen distance, a comparator that is random for a settling time
+after every change, taps moved 3 % outwards under CHK_HI and CHK_LO, a SUPPLY_OK gated by ENC with a
+random delay, READY after EN or only from a later try or never, short drops of READY or SUPPLY_OK, and
+VREF25 present or absent. From a fixed seed it runs 1220 cases with 31986 checks. Among them: the final
+code is the one with the lowest VREF at or above the tap; DONE rises once, only when VREF lies within
+3 % of the tap, and the code is then held; a copy at an end of the range within 3 % passes and one
+outside fails; FAIL rises after EN has fallen and ENC falls with it, and nothing rises again until ON
+falls; without VREF25 every level fails; the wait for READY retries every 20 cycles with EN and ENC low
+for four, and calibrates when READY comes on a later try; a drop of READY or SUPPLY_OK at any instant
+before the last sample restarts the search through the wait for READY; ON low resets at any state; SEL
+is taken at capture and ignored after. The reset test starts from every register and input unknown,
+drives ON low, and counts the outputs that are still X or Z.
 
 Simulation cost
 ---------------
