@@ -5,7 +5,8 @@ The plan was reviewed before any design work. Each row below is a fault that the
 concrete case, what was done about it, and the bench and row that now cover it. Bench names are those of
 ``signoff/namret.toml``. A second reading of the plan added rows 15 to 17, and the review of the first cut
 rows 18 to 24. Two later changes of structure, the degenerated 1.5 V branch and the VREF pin switch, had
-their own review, whose findings are rows 25 to 33.
+their own review, whose findings are rows 25 to 33. The review of the release found rows 34 to 40, and
+the review of the plan that followed rows 41 to 45.
 
 .. list-table::
    :header-rows: 1
@@ -244,3 +245,88 @@ their own review, whose findings are rows 25 to 33.
      - note
      - The ratings' over-voltage count takes in junction voltages as well.
      - ``overvoltage`` bench at fast, in the datasheet's ratings.
+   * - 34
+     - A calibration without the shared reference ended at code 63 with DONE high, VREF 12 to 29 % low
+       at tt. A level change after start-up calibrates with the line released, so it would have hit
+       this every time. SUPPLY_OK stayed high, because it compares the supply sense with the same 0 V.
+     - serious
+     - The search brackets every code from 1 to 62. A code at 63 or 0 gets one more decision with every
+       tap moved 3 % outwards (CHK_HI, CHK_LO), and a VREF outside that window fails the calibration:
+       EN falls, then ENC, and the new FAIL pin rises, with the pin held low until ON falls. The
+       datasheet states what DONE vouches for.
+     - ``no_reference``, ``no_reference_pin`` and ``no_reference_fail`` in ``no_ref`` at SEL 0 and 4,
+       every corner. The logic bench's no-reference cases at every level.
+   * - 35
+     - The divider's PMOS tap switches put P+ on VREF25 and on string taps into n-wells on VDD. An
+       unpowered copy drew 206 uA from the line at tt and pulled its pin to 1.47 V, and every powered copy
+       on the same line then ended at code 63.
+     - serious
+     - A buffer between VREF25 and the string, powered from VDD while ENC is high, drives the string's
+       top. The line reaches only two gates in each copy, and no diffusion.
+     - ``line_load_unpowered`` at VDD from 0 to 3.6 V, VDDL at 0 and 1.2 V, ON low, every corner.
+   * - 36
+     - A supply dip to 0.3 V between two SUPPLY_OK samples left code 15 (+5.08 %) with DONE high, because
+       SUPPLY_OK had recovered by its sample.
+     - serious
+     - A low READY or SUPPLY_OK at any instant of the search sets a flag asynchronously, and the search
+       restarts through the wait for READY.
+     - ``brownout_restart`` in ``brownout`` at every corner. The logic bench's short losses between
+       every pair of samples.
+   * - 37
+     - M1 and M2 were single devices 13.04 um apart, so the mirror row was not common-centroid for them.
+     - minor
+     - Two fingers each of M1, M2, M24 and M26 in one mirrored row. The layout script prints each
+       device's centroid and fails the build where M1's and M2's differ by more than 0.05 um.
+     - ``make layout``, and LVS in ``signoff/namret_core.toml``.
+   * - 38
+     - The drawn core's box of 13,832 um2 holds 8.9 % device bodies.
+     - minor
+     - Waits for the compact core, which is later work.
+     - The ``area`` row prints the core's box.
+   * - 39
+     - The current after DONE reached 3.0 to 4.02 uA at fast and 4.10 uA at ff with wcs resistors,
+       against 2.48 uA at tt.
+     - minor
+     - A project row of 3 uA at every corner and level.
+     - ``idd_after_done`` in ``cal``.
+   * - 40
+     - The wait for READY had no bound, so a core that never starts would hold the comparators on and the
+       pin low for as long as ON is high.
+     - minor
+     - After 16 cycles without READY the logic drops EN and ENC for four cycles and tries again, as long
+       as ON is high.
+     - The logic bench's cases with READY never, or only on the second to fourth try.
+   * - 41
+     - Sixteen copies calibrating together on one 5 kOhm line lost 76 mV (-3.0 %) through the 3.9 MOhm
+       divider strings, and every search ended one code off.
+     - serious
+     - As row 35: the string is powered from VDD through the buffer, so a calibrating copy draws only gate
+       current from the line. The datasheet gives that current and the rule for the substrate.
+     - ``line_load_calibrating`` (the current, every corner) and ``shared_line`` (the search with a sink
+       of fifteen copies' current on the same line, every level and corner).
+   * - 42
+     - Failing every search that ends at a code end would fail good copies: at ss with bcs resistors, 0 C,
+       roughly one copy in five at the top level ends at 63, most of them within 3 %.
+     - serious
+     - The end check passes a copy within 3 % of its tap and fails one outside, instead of failing the
+       end code itself.
+     - ``end_check`` in ``signoff/crossings.toml``: 30 mismatch samples at the crossing and level nearest
+       each end of the range, none misjudged.
+   * - 43
+     - A line left floating droops through every value, and a level change then calibrates against, for
+       example, 2.3 V and raises DONE on VREF -8 %.
+     - serious
+     - The datasheet states that DONE vouches for VREF against the reference as present, and that the
+       substrate must pull the line to VSS when it stops driving it.
+     - The datasheet (What DONE vouches for). With the line at VSS a calibration fails (row 34).
+   * - 44
+     - A recall mode could raise DONE without a running core or a good supply.
+     - serious
+     - Waits for the recall mode, which is later work. Nothing recalls today.
+     - None yet.
+   * - 45
+     - A power-on reset on VDDL would turn a glitch into the loss of every running reference.
+     - serious
+     - Waits for the recall mode and its power-on reset, which are later work. The logic has no
+       power-on reset today, and the shifters' latches keep EN, TRIM and LVL through a VDDL dip.
+     - None yet.
