@@ -16,8 +16,13 @@ set block_gap 2.0
 set metals {metal1 metal2 metal3 metal4}
 set vias {via1 via2 via3}
 
+# On the 5 nm grid
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
 proc um {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+    return [format %.3fum [snap $value]]
 }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -264,13 +269,47 @@ proc pack {units width} {
     return $rows
 }
 
+# Mirror row from the outside in. Every device needs an even number of fingers.
+set mirror_devices {refarray/xm24 bmref/xm1 bmref/xm26 bmref/xm2}
+set centroid_tolerance 0.05
+
+# Centre of each mirror device's fingers, printed, and an error where M1's and M2's differ
+proc check_centroids {centres} {
+    foreach key $::mirror_devices {
+        if {![dict exists $centres $key]} {
+            error "check_centroids: $key has no finger in the mirror row"
+        }
+        set xs [lmap point [dict get $centres $key] {lindex $point 0}]
+        set ys [lmap point [dict get $centres $key] {lindex $point 1}]
+        set count [llength $xs]
+        set centroid($key) [list [expr {[tcl::mathop::+ {*}$xs] / $count}] [expr {[tcl::mathop::+ {*}$ys] / $count}]]
+        puts [format "centroid %-14s x %8.3f um  y %8.3f um  (%d fingers)" $key {*}$centroid($key) $count]
+    }
+    lassign $centroid(bmref/xm1) x1 y1
+    lassign $centroid(bmref/xm2) x2 y2
+    set distance [expr {hypot($x1 - $x2, $y1 - $y2)}]
+    puts [format "centroid M1 to M2: %.3f um" $distance]
+    if {$distance > $::centroid_tolerance} {
+        error [format "check_centroids: M1 and M2 centroids %.3f um apart, over %.2f um" $distance $::centroid_tolerance]
+    }
+}
+
 # Rows from the top: the matched PMOS mirror, the cascodes and other PMOS,
 # the matched NMOS pair and the other NMOS. Returns {rows pmos_row_count}.
 proc bias_rows {devices width} {
-    # mirror in common centroid: M26 at the centre, M1 and M2 beside it, M24's fingers outside
-    lassign [halves [units_of $devices refarray/xm24]] outer_left outer_right
-    set mirror [concat $outer_left [units_of $devices bmref/xm1] [units_of $devices bmref/xm26] \
-                    [units_of $devices bmref/xm2] $outer_right]
+    # mirror in common centroid: the left half, then the same fingers in reverse
+    set left {}
+    set right {}
+    foreach key $::mirror_devices {
+        set units [units_of $devices $key]
+        if {[llength $units] % 2} {
+            error "bias_rows: $key has [llength $units] fingers, and the mirror row needs an even number"
+        }
+        lassign [halves $units] first second
+        lappend left {*}$first
+        set right [concat $second $right]
+    }
+    set mirror [concat $left $right]
 
     # pair 1:4 with M7 between the M8 units
     lassign [halves [units_of $devices bmref/xm8*]] m8_left m8_right
@@ -339,6 +378,7 @@ proc draw_bias {width exits} {
     set well_right 0.0
     set tap_left [expr {-2.0 * $wire - $tap_gap}]
     set stubs {}
+    set centres [dict create]
     for {set index 0} {$index <= $count} {incr index} {
         set y [expr {$y - $clearance - $wire / 2.0}]
         foreach half {upper lower} {
@@ -363,6 +403,10 @@ proc draw_bias {width exits} {
             set origin_x [expr {$x - $x0}]
             box values 0 0 0 0
             getcell [dict get $unit cell name] child 0 0 parent [um $origin_x] [um $origin_y]
+            if {$index == 0 && [dict get $unit key] ne "dummy"} {
+                dict lappend centres [dict get $unit key] \
+                    [list [expr {[snap $origin_x] + ($x0 + $x1) / 2.0}] [expr {[snap $origin_y] + ($y0 + $y1) / 2.0}]]
+            }
             foreach terminal {d g s} {
                 lassign [dict get $unit cell [string toupper $terminal]] tx ty
                 set tx [expr {$origin_x + $tx}]
@@ -406,6 +450,7 @@ proc draw_bias {width exits} {
         }
         set y [expr {$tap_y - $wire / 2.0}]
     }
+    check_centroids $centres
     set bottom_edge [expr {$y - $clearance}]
     rect nwell [expr {$tap_left - $well_margin}] $well_top [expr {$well_right + $well_margin}] $well_bottom
 
