@@ -5,12 +5,12 @@
 X1 inb in vddl vss sg13g2_inv_1
 
 * pull-downs
-XM1 outb in vss vss sg13_hv_nmos w=4u l=0.45u ng=2    $ wide and short, 1.08 V of drive at ss, 0 C beats XM3 at 3.6 V
-XM2 out inb vss vss sg13_hv_nmos w=4u l=0.45u ng=2    $ matches XM1
+XM1 outb in vss vss sg13_hv_nmos w=6u l=0.8u ng=2     $ 0.8 um long, as 0.45 um leaked 54 pA each in OFF at fast, 1.08 V at ss, 0 C still beats XM3
+XM2 out inb vss vss sg13_hv_nmos w=6u l=0.8u ng=2     $ matches XM1
 
 * cross-coupled loads
-XM3 outb out vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1    $ narrow and long, weak against the pull-downs
-XM4 out outb vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1    $ matches XM3
+XM3 outb out vdd vdd sg13_hv_pmos w=0.5u l=3u ng=1    $ narrow and long, weak against the pull-downs
+XM4 out outb vdd vdd sg13_hv_pmos w=0.5u l=3u ng=1    $ matches XM3
 
 * power-up skew
 * With VDDL absent both pull-downs are off, and the gate of XM3 drags OUT up with VDD, so the latch
