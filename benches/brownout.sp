@@ -1,5 +1,5 @@
 Namret brown-out between two decisions of the search, whole circuit
-.param ramp=10u release=140u stop_time=170u max_step=200n
+.param ramp=10u release=110u stop_time=130u max_step=200n
 .options method=gear reltol=1e-3
 
 * VDD down to 0.3 V for 0.5 us, back at 35.5 us, half a microsecond before a decision's sample at 36 us

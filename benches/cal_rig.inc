@@ -13,7 +13,9 @@
 Vddl vddl 0 {vddl}
 
 * pins through kit buffers with real edges
-Von on_src 0 pwl(0 0 100n {vddl})
+* ON rises at 100 ns; a bench may set on_fall and on_back to cycle it
+.param on_fall=1 on_back=2
+Von on_src 0 pwl(0 0 100n {vddl} {on_fall} {vddl} {on_fall + 100n} 0 {on_back} 0 {on_back + 100n} {vddl})
 Vsel0 sel0_src 0 {s0}
 Vsel1 sel1_src 0 {s1}
 Vsel2 sel2_src 0 {s2}

@@ -1,5 +1,5 @@
 Namret calibration without the shared reference, whole circuit
-.param ramp=10u release=1n stop_time=130u max_step=200n
+.param ramp=10u release=1n stop_time=110u max_step=200n
 .options method=gear reltol=1e-3
 .csparam ramp={ramp}
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})

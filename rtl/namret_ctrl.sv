@@ -155,19 +155,21 @@ module namret_ctrl (
           end
 
           // The MSB code has been out since EN rose, and its sample falls 14 to 18 us after READY.
-          // We arm at once if the supply was already good, else the search waits for it.
+          // We arm at once if the supply was already good, else the search waits for it. A READY
+          // already in the synchroniser holds the time-out off, so a core that has just started
+          // is kept.
           WAIT_READY: begin
             if (ready_sync[1]) begin
               wait_count <= 2'd1;
               armed      <= supply_sample;
               state      <= SEARCH;
-            end else if (timer == READY_WAIT) begin
+            end else if (timer != READY_WAIT) begin
+              timer <= timer + 4'd1;
+            end else if (!ready_sync[0]) begin
               en    <= 1'b0;
               enc   <= 1'b0;
               timer <= 4'd0;
               state <= POWER_OFF;
-            end else begin
-              timer <= timer + 4'd1;
             end
           end
 

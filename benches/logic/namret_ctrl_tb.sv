@@ -186,7 +186,7 @@ module namret_ctrl_tb;
       end else if (fail !== 1'b1) begin
         check(enc === 1'b0, "ENC falls with EN");
         check($realtime - en_rose_at > 16.0 * PERIOD - 1.0, "a try waits 16 cycles for READY");
-        check(!(ready === 1'b1 && $realtime - ready_rose_at > 3.0 * PERIOD), "no new try while READY is up");
+        check(!(ready === 1'b1 && $realtime - ready_rose_at > PERIOD + 1.0), "no new try once READY has been up for a cycle");
       end
     end
   end
@@ -702,6 +702,19 @@ module namret_ctrl_tb;
         repeat (3) @(posedge clk);
         drop_on(2.0 * PERIOD);
       end
+
+    // READY in the last cycles of the wait: once it has been sampled, the time-out must keep the core
+    scenario = "READY late in the wait";
+    for (s = 0; s < 4; s++) begin
+      new_analog(WORST_STEP + SPARE, 1'b0);
+      analog.ready_delay_ns = (14.0 + 0.3 * s) * PERIOD;
+      raise_on(s);
+      wait_result(400_000.0);
+      check(en_rises == 1, $sformatf("READY %0.1f cycles after EN kept on the first try (%0d tries)",
+                                     14.0 + 0.3 * s, en_rises));
+      repeat (3) @(posedge clk);
+      drop_on(2.0 * PERIOD);
+    end
 
     // the supply stays below the SUPPLY_OK threshold, then comes up
     scenario = "supply low";
