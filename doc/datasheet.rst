@@ -125,12 +125,18 @@ tap does. A copy whose mismatch takes it to an end of the range but still within
 drops EN first, so that the core clamps its VREF node, then a cycle later drops ENC and raises FAIL. The
 pin stays held low, the comparators and dividers are off, and FAIL holds until ON falls.
 
+The pin switch is open, with the pin held low, unless EN is high and ENC low. It is driven by a NAND of
+EN and ENC's complement inside the switch, so that when EN and ENC fall together (ON falling in the
+search, or a retry of the wait for READY) the switch never closes onto the core's VREF node before the
+core's clamp has pulled that node down.
+
 Two more rules guard the search against its surroundings.
 
 * The wait for READY is bounded. If READY has not been seen 16 cycles after EN rose, the logic drops EN
-  and ENC for four cycles and then tries again, for as long as ON is high. FAIL stays low while it
-  retries, because a core that has not started yet (on a slow supply ramp, for example) is no failed
-  calibration.
+  and ENC for four cycles and then tries again, for as long as ON is high. A READY that the synchroniser
+  has already sampled holds the time-out off, so a core that starts in the last cycle of a try is kept.
+  FAIL stays low while the logic retries, because a core that has not started yet (on a slow supply
+  ramp, for example) is no failed calibration.
 * Any loss of the supply or of the core during the search restarts it. From the first good SUPPLY_OK
   sample until ENC falls, a low READY or SUPPLY_OK at any instant, however short, sets a flag
   asynchronously. The flag is sampled with CMP, and the next rising edge takes the logic back to code
