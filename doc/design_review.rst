@@ -6,7 +6,9 @@ concrete case, what was done about it, and the bench and row that now cover it. 
 ``signoff/namret.toml``. A second reading of the plan added rows 15 to 17, and the review of the first cut
 rows 18 to 24. Two later changes of structure, the degenerated 1.5 V branch and the VREF pin switch, had
 their own review, whose findings are rows 25 to 33. The review of the release found rows 34 to 40, and
-the review of the plan that followed rows 41 to 45.
+the review of the plan that followed rows 41 to 45. Rows 51 on come from the review of the fail-safe
+sequence and the buffered divider as built. Rows 46 to 50 are kept for the compact core's plan, which is
+later work.
 
 .. list-table::
    :header-rows: 1
@@ -330,3 +332,18 @@ the review of the plan that followed rows 41 to 45.
      - Waits for the recall mode and its power-on reset, which are later work. The logic has no
        power-on reset today, and the shifters' latches keep EN, TRIM and LVL through a VDDL dip.
      - None yet.
+   * - 51
+     - The pin saw the core's VREF node before DONE on two paths that drop EN and ENC on one edge. The
+       bounded wait timed out at slow with READY already in its synchroniser, threw a running core away
+       and put 1.26 V on the pin. ON falling in the search put 1.34 V on it.
+     - serious
+     - A READY that the synchroniser has sampled holds the time-out off. The pin switch is driven by a
+       NAND of EN and ENCB inside it, so that it stays open, with the pin held low, on every path on
+       which EN falls.
+     - ``onfall_pin`` and ``onfall_vref`` in ``onfall`` at slow. The logic bench's cases with READY
+       14.0 to 14.9 cycles after EN (a copy of the old time-out fails 8 checks there).
+   * - 52
+     - ``idd_after_done`` read 2.98 to 4.02 uA at fast and would fail CI with nothing pending.
+     - serious
+     - The row stays, and is pending with its best figure while it is missed (row 39).
+     - ``idd_after_done`` in ``cal``.
