@@ -5,7 +5,11 @@
 * The search and the readings are DC settles, which a looser reltol reaches in a little over half the time.
 * In trim_mc at tt on the extracted core, 149 of 150 mismatch samples end at the same code as with
 * reltol=1e-4, and one, whose decision was marginal, one code higher.
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 rshunt=1e13
+
+* A mismatch draw in about sixty stopped the transient with "Timestep too small" (at tt and slow, a few
+* ns after a step of ENC or of a trim bit), even with 20 ns of RC on each stepped source below. The
+* 10 TOhm shunt on every node (0.25 pA at 2.5 V) let those draws complete at the same run time.
 
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
@@ -22,9 +26,8 @@ Vlevel nlevel 0 {level}
 Vrawcode nraw 0 {rawcode}
 
 * logic-side inputs through kit buffers
-* The .control steps the DC sources with alter, which gives ngspice no breakpoint. A bare step into a
-* buffer stopped the search with "Timestep too small", so each stepped source reaches its buffer
-* through 20 ns of RC.
+* The .control steps DC sources with alter, which gives ngspice no breakpoint, so each stepped source
+* reaches its buffer through 20 ns of RC.
 Ven en_src 0 pwl(0 0 10u 0 10.1u {vddl})
 Venc enc_step 0 dc 0
 Vt0 t0_step 0 dc 0

@@ -4,10 +4,10 @@
 + lvlb0 lvlb1 lvlb2 lvlb3 lvlb4 vdd vss
 
 * string, node sK sits K units above VSS
-XRtop top s25 vss rhigh w=1u l=213.4u b=0  $ up to 25.7113 units
-XRs25 s25 fnorm vss rhigh w=1u l=18u b=0  $ up to 25.0000 units
-XRfnorm fnorm fhi vss rhigh w=1u l=217.92u b=0  $ up to 24.9400 units
-XRfhi fhi s24 vss rhigh w=1u l=64.08u b=0  $ up to 24.2136 units
+XRtop top s25 vss rhigh w=1u l=211.86u b=0  $ up to 25.7062 units
+XRs25 s25 fnorm vss rhigh w=1u l=20.64u b=0  $ up to 25.0000 units
+XRfnorm fnorm fhi vss rhigh w=1u l=219.01u b=0  $ up to 24.9312 units
+XRfhi fhi s24 vss rhigh w=1u l=60.35u b=0  $ up to 24.2012 units
 XR24 s24 s23 vss rhigh w=1u l=300u b=0  $ 1 um wide for matching, 300 um sets the string current
 XR23 s23 s22 vss rhigh w=1u l=300u b=0
 XR22 s22 s21 vss rhigh w=1u l=300u b=0
@@ -70,6 +70,9 @@ XMFH  fb   chkhib fhi vdd sg13_hv_pmos w=1u l=0.5u ng=1   $ carries no current, 
 XMFL  fb   chklob top vdd sg13_hv_pmos w=1u l=0.5u ng=1
 XMFN1 fb   chkhi fn   vdd sg13_hv_pmos w=1u l=0.5u ng=1   $ two in series, on only with both checks low
 XMFN2 fn   chklo fnorm vdd sg13_hv_pmos w=1u l=0.5u ng=1
+
+* FB takes the top's swing through CFF above the pole of the strips and XM2's gate
+XCFF  top  fb   cap_cmim w=26u l=26u                     $ about 1 pF
 
 * tap mux, NMOS up to 1.5 V and PMOS from 1.8 V
 XMS0  tap  lvl0  s10  vss  sg13_hv_nmos w=1u l=0.5u ng=1  $ 2 V of gate drive at slow

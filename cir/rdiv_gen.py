@@ -1,21 +1,21 @@
 #!/usr/bin/env python3
 """Writes cir/rdiv.sp, the buffered rhigh divider with its tap and feedback muxes."""
-import sys
 from pathlib import Path
 
 UNIT_L = 300.0
 TAIL_UNITS = 8
 
-# The OTA sources the string current through its input imbalance, so its feedback input sits a few mV
-# below VREF25 in every mode. We place each feedback node that fraction lower in the string.
-LAG = 0.0024
+# The OTA sources the string current through its input imbalance, so its feedback input sits near
+# 6.9 mV below VREF25 (7.3 mV in CHKHI, 6.5 mV in CHKLO, rdiv_loop at tt, slow and fast). Each
+# feedback node sits that fraction lower in the string.
+LAG = {"normal": 6.88e-3 / 2.5, "chkhi": 7.28e-3 / 2.5, "chklo": 6.50e-3 / 2.5}
 
 # nodes above s24, in units from VSS: CHKHI feedback, normal feedback, 2.5 V tap, top (CHKLO feedback)
 NODES = [
-    ("fhi", 25 * (1 - LAG) / 1.03),
-    ("fnorm", 25 * (1 - LAG)),
+    ("fhi", 25 * (1 - LAG["chkhi"]) / 1.03),
+    ("fnorm", 25 * (1 - LAG["normal"])),
     ("s25", 25.0),
-    ("top", 25 * (1 - LAG) / 0.97),
+    ("top", 25 * (1 - LAG["chklo"]) / 0.97),
 ]
 
 
@@ -71,6 +71,9 @@ XMFL  fb   chklob top vdd sg13_hv_pmos w=1u l=0.5u ng=1
 XMFN1 fb   chkhi fn   vdd sg13_hv_pmos w=1u l=0.5u ng=1   $ two in series, on only with both checks low
 XMFN2 fn   chklo fnorm vdd sg13_hv_pmos w=1u l=0.5u ng=1
 
+* FB takes the top's swing through CFF above the pole of the strips and XM2's gate
+XCFF  top  fb   cap_cmim w=26u l=26u                     $ about 1 pF
+
 * tap mux, NMOS up to 1.5 V and PMOS from 1.8 V
 XMS0  tap  lvl0  s10  vss  sg13_hv_nmos w=1u l=0.5u ng=1  $ 2 V of gate drive at slow
 XMS1  tap  lvl1  s15  vss  sg13_hv_nmos w=2u l=0.5u ng=1  $ 1.5 V of gate drive and body effect, so twice as wide
@@ -106,19 +109,28 @@ def tail_lines():
     return "\n".join(lines)
 
 
+PORTS = [
+    ".subckt {name} vref25 tap enc encb chkhi chkhib chklo chklob pb lvl0 lvl1 lvl2 lvl3 lvl4",
+    "+ lvlb0 lvlb1 lvlb2 lvlb3 lvlb4 vdd vss{extra}",
+]
+
+
+def netlist(name, extra=""):
+    lines = PORTS[0].format(name=name), PORTS[1].format(extra=extra)
+    body = string_lines() + OTA.format(tail=tail_lines()).split("\n")
+    if extra:
+        body = [line.replace("XM2   top  fb   tail", "XM2   top  g    tail") for line in body]
+    return [*lines, "", *body, f".ends {name}", ""]
+
+
 def main():
-    lines = [
-        "* rdiv: buffered rhigh divider, taps at 10, 15, 18, 20 and 25 units (written by cir/rdiv_gen.py)",
-        "",
-        ".subckt rdiv vref25 tap enc encb chkhi chkhib chklo chklob pb lvl0 lvl1 lvl2 lvl3 lvl4",
-        "+ lvlb0 lvlb1 lvlb2 lvlb3 lvlb4 vdd vss",
-        "",
-    ]
-    lines += string_lines()
-    lines += OTA.format(tail=tail_lines()).split("\n")
-    lines += [".ends rdiv", ""]
-    out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("rdiv.sp")
-    out.write_text("\n".join(lines))
+    root = Path(__file__).resolve().parent.parent
+    title = "* rdiv: buffered rhigh divider, taps at 10, 15, 18, 20 and 25 units (written by cir/rdiv_gen.py)"
+    (root / "cir/rdiv.sp").write_text("\n".join([title, "", *netlist("rdiv")]))
+
+    # the same divider with XM2's gate on its own port, for the loop-gain bench
+    title = "* rdiv_open: rdiv with the buffer's loop open at XM2's gate G (written by cir/rdiv_gen.py)"
+    (root / "benches/rdiv_open.inc").write_text("\n".join([title, "", *netlist("rdiv_open", " fb g")]))
 
 
 if __name__ == "__main__":
