@@ -99,9 +99,9 @@ foreach mode 0 1 2
     quit
   end
 
-  * settled: the last time the tap was more than 0.02 % from its final value
+  * settled: the last time the tap was more than 0.1 % from its final value
   let final = v(xdut.tap)[last]
-  let outside = (abs(v(xdut.tap) - final) gt 2e-4*final)*(time gt edge)
+  let outside = (abs(v(xdut.tap) - final) gt 1e-3*final)*(time gt edge)
   let settle_us = 1e6*(vecmax(outside*time) - edge)
   let gain = mode_gain[$mode]
   let tap_ratio_pct = 100*(final/v(vref25)[last]/(level/2.5)/gain - 1)

@@ -2,13 +2,13 @@
 """Writes cir/rdiv.sp, the buffered rhigh divider with its tap and feedback muxes."""
 from pathlib import Path
 
-UNIT_L = 300.0
+UNIT_L = 200.0
 TAIL_UNITS = 8
 
 # The OTA sources the string current through its input imbalance, so its feedback input sits near
-# 6.9 mV below VREF25 (7.3 mV in CHKHI, 6.5 mV in CHKLO, rdiv_loop at tt, slow and fast). Each
-# feedback node sits that fraction lower in the string.
-LAG = {"normal": 6.88e-3 / 2.5, "chkhi": 7.28e-3 / 2.5, "chklo": 6.50e-3 / 2.5}
+# 10.3 mV below VREF25 (10.8 mV in CHKHI, 9.8 mV in CHKLO, means of rdiv_loop at tt, slow and fast).
+# Each feedback node sits that fraction lower in the string.
+LAG = {"normal": 10.32e-3 / 2.5, "chkhi": 10.81e-3 / 2.5, "chklo": 9.83e-3 / 2.5}
 
 # nodes above s24, in units from VSS: CHKHI feedback, normal feedback, 2.5 V tap, top (CHKLO feedback)
 NODES = [
