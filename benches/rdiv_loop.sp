@@ -7,18 +7,27 @@ Namret divider buffer: settling, tap ratios and loop gain in each feedback mode,
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
 .param level={lsel == 0 ? 1.0 : lsel == 1 ? 1.5 : lsel == 2 ? 1.8 : lsel == 3 ? 2.0 : 2.5}
+.param rawcode={lsel == 1 ? 27 : 21}
 
 * The transient ramps VDD and raises EN. The DC values are those of the running copy, for the .ac.
 Vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Vddl vddl 0 {vddl}
 Vlevel nlevel 0 {level}
+Vrawcode nraw 0 {rawcode}
 
-* logic-side inputs through kit buffers, at code 32, stepped sources through 20 ns of RC
+* Logic-side inputs through kit buffers, stepped sources through 20 ns of RC. The buffer's tail is
+* a copy of the core's current, which follows the code, so each mode runs at the code where the
+* search uses it: that of nominal R for the normal mode, 63 for CHKHI and 0 for CHKLO.
 Ven en_src 0 dc {vddl} pwl(0 0 10u 0 10.1u {vddl})
 Venc enc_step 0 dc 0
 Vchkhi chkhi_step 0 dc 0
 Vchklo chklo_step 0 dc 0
-Vt5 t5_src 0 {vddl}
+Vt0 t0_step 0 dc {vddl*(floor(rawcode/1)%2)}
+Vt1 t1_step 0 dc {vddl*(floor(rawcode/2)%2)}
+Vt2 t2_step 0 dc {vddl*(floor(rawcode/4)%2)}
+Vt3 t3_step 0 dc {vddl*(floor(rawcode/8)%2)}
+Vt4 t4_step 0 dc {vddl*(floor(rawcode/16)%2)}
+Vt5 t5_step 0 dc {vddl*(floor(rawcode/32)%2)}
 Vl0 l0_src 0 {lsel == 0 ? vddl : 0}
 Vl1 l1_src 0 {lsel == 1 ? vddl : 0}
 Vl2 l2_src 0 {lsel == 2 ? vddl : 0}
@@ -27,17 +36,29 @@ Vl4 l4_src 0 {lsel == 4 ? vddl : 0}
 Rsenc enc_step enc_src 10k
 Rschkhi chkhi_step chkhi_src 10k
 Rschklo chklo_step chklo_src 10k
+Rst0 t0_step t0_src 10k
+Rst1 t1_step t1_src 10k
+Rst2 t2_step t2_src 10k
+Rst3 t3_step t3_src 10k
+Rst4 t4_step t4_src 10k
+Rst5 t5_step t5_src 10k
 Csenc enc_src 0 2p
 Cschkhi chkhi_src 0 2p
 Cschklo chklo_src 0 2p
+Cst0 t0_src 0 2p
+Cst1 t1_src 0 2p
+Cst2 t2_src 0 2p
+Cst3 t3_src 0 2p
+Cst4 t4_src 0 2p
+Cst5 t5_src 0 2p
 
 Xben en en_src vddl 0 sg13g2_buf_1
 Xbenc enc enc_src vddl 0 sg13g2_buf_1
-Xbt0 t0 0 vddl 0 sg13g2_buf_1
-Xbt1 t1 0 vddl 0 sg13g2_buf_1
-Xbt2 t2 0 vddl 0 sg13g2_buf_1
-Xbt3 t3 0 vddl 0 sg13g2_buf_1
-Xbt4 t4 0 vddl 0 sg13g2_buf_1
+Xbt0 t0 t0_src vddl 0 sg13g2_buf_1
+Xbt1 t1 t1_src vddl 0 sg13g2_buf_1
+Xbt2 t2 t2_src vddl 0 sg13g2_buf_1
+Xbt3 t3 t3_src vddl 0 sg13g2_buf_1
+Xbt4 t4 t4_src vddl 0 sg13g2_buf_1
 Xbt5 t5 t5_src vddl 0 sg13g2_buf_1
 Xbl0 l0 l0_src vddl 0 sg13g2_buf_1
 Xbl1 l1 l1_src vddl 0 sg13g2_buf_1
@@ -67,7 +88,7 @@ Iprobe 0 g_open dc 0 ac 0
 Xtap_open 0 tap_open 0 0 sg13_hv_nmos w=20u l=2u ng=2
 
 .control
-save v(xdut.tap) v(vref25) v(xdut.xdiv.fb) v(xdut.xdiv.top) v(xdut.pb) v(vddl) v(nlevel)
+save v(xdut.tap) v(vref25) v(xdut.xdiv.fb) v(xdut.xdiv.top) v(xdut.pb) v(vddl) v(nlevel) v(nraw)
 save @n.xdut.xdiv.xmbp1.nsg13_hv_pmos[ids] @n.xdut.xdiv.xmbp2.nsg13_hv_pmos[ids]
 save @n.xdut.xdiv.xm3.nsg13_hv_pmos[ids] @n.xdut.xdiv.xm4.nsg13_hv_pmos[ids]
 
@@ -78,15 +99,23 @@ let last = length(time) - 1
 let vl = v(vddl)[last]
 set vl = "$&vl"
 let level = v(nlevel)[last]
+let raw = v(nraw)[last]
+set raw = "$&raw"
 alter venc dc = $vl
 compose mode_gain values 1 1.03 0.97
 foreach mode 0 1 2
   if $mode eq 1
     alter vchkhi dc = $vl
+    foreach b 0 1 2 3 4 5
+      alter vt$b dc = $vl
+    end
   end
   if $mode eq 2
     alter vchkhi dc = 0
     alter vchklo dc = $vl
+    foreach b 0 1 2 3 4 5
+      alter vt$b dc = 0
+    end
   end
   let edge = 30u + 16u*$mode
   let now = edge + 16u
@@ -123,17 +152,25 @@ delete all
 foreach mode 0 1 2
   alter vchkhi dc = 0
   alter vchklo dc = 0
+  let code = $raw
   set top_tran = $top_0
   set pb_tran = $pb_0
   if $mode eq 1
     alter vchkhi dc = $vl
+    let code = 63
     set top_tran = $top_1
     set pb_tran = $pb_1
   end
   if $mode eq 2
     alter vchklo dc = $vl
+    let code = 0
     set top_tran = $top_2
     set pb_tran = $pb_2
+  end
+  foreach b 0 1 2 3 4 5
+    let weight = 2^$b
+    let drive = $vl*(floor(code/weight) - 2*floor(code/(2*weight)))
+    alter vt$b dc = $&drive
   end
   op
   let top_error = abs(v(xdut.xdiv.top) - $top_tran)

@@ -5,10 +5,12 @@ from pathlib import Path
 UNIT_L = 200.0
 TAIL_UNITS = 8
 
-# The OTA sources the string current through its input imbalance, so its feedback input sits near
-# 10.3 mV below VREF25 (10.8 mV in CHKHI, 9.8 mV in CHKLO, means of rdiv_loop at tt, slow and fast).
-# Each feedback node sits that fraction lower in the string.
-LAG = {"normal": 10.32e-3 / 2.5, "chkhi": 10.81e-3 / 2.5, "chklo": 9.83e-3 / 2.5}
+# The OTA sources the string current through its input imbalance, so its feedback input sits below
+# VREF25. Its tail copies the core's current, which falls as the code rises, so the lag depends on
+# the code where each mode is used. Means of rdiv_loop at tt, slow and fast: 8.3 mV at the code of
+# nominal R, 17.2 mV in CHKHI at code 63, 4.6 mV in CHKLO at code 0. Each feedback node sits that
+# fraction lower in the string.
+LAG = {"normal": 8.31e-3 / 2.5, "chkhi": 17.15e-3 / 2.5, "chklo": 4.57e-3 / 2.5}
 
 # nodes above s24, in units from VSS: CHKHI feedback, normal feedback, 2.5 V tap, top (CHKLO feedback)
 NODES = [
