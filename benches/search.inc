@@ -5,11 +5,12 @@
 * The search and the readings are DC settles, which a looser reltol reaches in a little over half the time.
 * In trim_mc at tt on the extracted core, 149 of 150 mismatch samples end at the same code as with
 * reltol=1e-4, and one, whose decision was marginal, one code higher.
-.options method=gear reltol=1e-3 rshunt=1e13
+.options method=gear reltol=1e-3 rshunt=1e12
 
-* A mismatch draw in about sixty stopped the transient with "Timestep too small" (at tt and slow, a few
-* ns after a step of ENC or of a trim bit), even with 20 ns of RC on each stepped source below. The
-* 10 TOhm shunt on every node (0.25 pA at 2.5 V) let those draws complete at the same run time.
+* A mismatch draw in about sixty stopped the transient with "Timestep too small" a few ns after a
+* step of ENC or of a trim bit, even with 20 ns of RC on each stepped source below. A 1 TOhm shunt on
+* every node (2.5 pA at 2.5 V, so line_pa reads that much high) let those draws complete at the same
+* run time, where 10 TOhm still left one in sixty stopped at ff_wcs_cold.
 
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
