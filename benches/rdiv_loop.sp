@@ -134,12 +134,16 @@ foreach mode 0 1 2
   let settle_us = 1e6*(vecmax(outside*time) - edge)
   let gain = mode_gain[$mode]
   let tap_ratio_pct = 100*(final/v(vref25)[last]/(level/2.5)/gain - 1)
-  let buffer_offset_mv = 1e3*(v(xdut.xdiv.fb)[last] - v(vref25)[last])
+  let feedback_mv = 1e3*(v(xdut.xdiv.fb)[last] - v(vref25)[last])
   let bias = @n.xdut.xdiv.xmbp1.nsg13_hv_pmos[ids] + @n.xdut.xdiv.xmbp2.nsg13_hv_pmos[ids]
   let load = @n.xdut.xdiv.xm3.nsg13_hv_pmos[ids] + @n.xdut.xdiv.xm4.nsg13_hv_pmos[ids]
   let idd_divider_ua = 1e6*abs(bias[last] + load[last])
   echo "feedback mode $mode (0 normal, 1 CHKHI, 2 CHKLO)"
-  print settle_us tap_ratio_pct buffer_offset_mv idd_divider_ua
+  print settle_us tap_ratio_pct feedback_mv idd_divider_ua
+  if $mode eq 0
+    let buffer_offset_mv = feedback_mv
+    print buffer_offset_mv
+  end
   let top = v(xdut.xdiv.top)[last]
   let pb = v(xdut.pb)[last]
   set top_$mode = "$&top"

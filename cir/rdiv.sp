@@ -42,7 +42,7 @@ XMBD2 nb   nb   vss  vss  sg13_hv_nmos w=2u l=4u ng=1     $ mirror unit
 XMBK  nb   encb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1   $ holds the mirror off when disabled
 
 * tail
-XMT1  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1  $ 8 mirror units, 2 uA at tt
+XMT1  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1  $ 8 mirror units, 4 uA at tt, string current under a third of it at code 63
 XMT2  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
 XMT3  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
 XMT4  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
@@ -53,7 +53,7 @@ XMT8  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
 XMTS  ts   enc  vss  vss  sg13_hv_nmos w=4u l=0.5u ng=1   $ opens the tail when disabled
 
 * input pair, VREF25 on XM1 and the feedback node on XM2
-XM1   d1   vref25 tail vss sg13_hv_nmos w=40u l=4u ng=4   $ 160 um2 for 0.8 mV sigma across the pair, weak inversion
+XM1   d1   vref25 tail vss sg13_hv_nmos w=40u l=4u ng=4   $ 160 um2 for 0.8 mV sigma across the pair
 XM2   top  fb   tail vss  sg13_hv_nmos w=40u l=4u ng=4    $ matched to XM1
 
 * mirror load

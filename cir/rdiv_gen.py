@@ -55,7 +55,7 @@ XMBK  nb   encb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1   $ holds the mirror off
 XMTS  ts   enc  vss  vss  sg13_hv_nmos w=4u l=0.5u ng=1   $ opens the tail when disabled
 
 * input pair, VREF25 on XM1 and the feedback node on XM2
-XM1   d1   vref25 tail vss sg13_hv_nmos w=40u l=4u ng=4   $ 160 um2 for 0.8 mV sigma across the pair, weak inversion
+XM1   d1   vref25 tail vss sg13_hv_nmos w=40u l=4u ng=4   $ 160 um2 for 0.8 mV sigma across the pair
 XM2   top  fb   tail vss  sg13_hv_nmos w=40u l=4u ng=4    $ matched to XM1
 
 * mirror load
@@ -106,7 +106,7 @@ C16 fnorm vss 2f
 def tail_lines():
     lines = []
     for k in range(TAIL_UNITS):
-        note = f"  $ {TAIL_UNITS} mirror units, {TAIL_UNITS / 4:g} uA at tt" if k == 0 else ""
+        note = f"  $ {TAIL_UNITS} mirror units, {TAIL_UNITS / 2:g} uA at tt, string current under a third of it at code 63" if k == 0 else ""
         lines.append(f"XMT{k + 1}  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1{note}")
     return "\n".join(lines)
 
