@@ -7,10 +7,10 @@
 * reltol=1e-4, and one, whose decision was marginal, one code higher.
 .options method=gear reltol=1e-3 rshunt=1e12
 
-* A mismatch draw in about sixty stopped the transient with "Timestep too small" a few ns after a
-* step of ENC or of a trim bit, even with 20 ns of RC on each stepped source below. A 1 TOhm shunt on
-* every node (2.5 pA at 2.5 V, so line_pa reads that much high) let those draws complete at the same
-* run time, where 10 TOhm still left one in sixty stopped at ff_wcs_cold.
+* A mismatch draw in about sixty stopped the transient with "Timestep too small" some 20 ns after a
+* step of ENC or of a trim bit, which reaches its buffer through an RC below. A 1 TOhm shunt on every
+* node (2.5 pA at 2.5 V, so line_pa reads that much high) and 200 ns of RC together let every such
+* draw complete; each alone still left about one in sixty stopped.
 
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
@@ -28,7 +28,7 @@ Vrawcode nraw 0 {rawcode}
 
 * logic-side inputs through kit buffers
 * The .control steps DC sources with alter, which gives ngspice no breakpoint, so each stepped source
-* reaches its buffer through 20 ns of RC.
+* reaches its buffer through 200 ns of RC.
 Ven en_src 0 pwl(0 0 10u 0 10.1u {vddl})
 Venc enc_step 0 dc 0
 Vt0 t0_step 0 dc 0
@@ -54,15 +54,15 @@ Rst4 t4_step t4_src 10k
 Rst5 t5_step t5_src 10k
 Rschkhi chkhi_step chkhi_src 10k
 Rschklo chklo_step chklo_src 10k
-Csenc enc_src 0 2p
-Cst0 t0_src 0 2p
-Cst1 t1_src 0 2p
-Cst2 t2_src 0 2p
-Cst3 t3_src 0 2p
-Cst4 t4_src 0 2p
-Cst5 t5_src 0 2p
-Cschkhi chkhi_src 0 2p
-Cschklo chklo_src 0 2p
+Csenc enc_src 0 20p
+Cst0 t0_src 0 20p
+Cst1 t1_src 0 20p
+Cst2 t2_src 0 20p
+Cst3 t3_src 0 20p
+Cst4 t4_src 0 20p
+Cst5 t5_src 0 20p
+Cschkhi chkhi_src 0 20p
+Cschklo chklo_src 0 20p
 
 Xben en en_src vddl 0 sg13g2_buf_1
 Xbenc enc enc_src vddl 0 sg13g2_buf_1
