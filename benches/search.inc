@@ -5,12 +5,12 @@
 * The search and the readings are DC settles, which a looser reltol reaches in a little over half the time.
 * In trim_mc at tt on the extracted core, 149 of 150 mismatch samples end at the same code as with
 * reltol=1e-4, and one, whose decision was marginal, one code higher.
-.options method=gear reltol=1e-3 rshunt=1e12
+.options method=trap reltol=1e-3 rshunt=1e12
 
-* A mismatch draw in about sixty stopped the transient with "Timestep too small" some 20 ns after a
-* step of ENC or of a trim bit, which reaches its buffer through an RC below. A 1 TOhm shunt on every
-* node (2.5 pA at 2.5 V, so line_pa reads that much high) and 200 ns of RC together let every such
-* draw complete; each alone still left about one in sixty stopped.
+* With gear, a mismatch draw in about forty stopped the transient with "Timestep too small" a few
+* tens of ns after a step of ENC, a trim bit or CHKHI, whatever the RC below or a node shunt. The
+* trapezoidal rule took those draws through. The 1 TOhm shunt on every node stays (2.5 pA at 2.5 V,
+* so line_pa reads that much high).
 
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
