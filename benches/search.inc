@@ -9,8 +9,8 @@
 
 * With gear, a mismatch draw in about forty stopped the transient with "Timestep too small" a few
 * tens of ns after a step of ENC, a trim bit or CHKHI, whatever the RC below or a node shunt. The
-* trapezoidal rule took those draws through. The 1 TOhm shunt on every node stays (2.5 pA at 2.5 V,
-* so line_pa reads that much high).
+* trapezoidal rule took those draws through, and one in 120 other draws still stops. The 1 TOhm
+* shunt on every node stays (2.5 pA at 2.5 V, so line_pa reads that much high).
 
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
