@@ -5,7 +5,12 @@
 * The search and the readings are DC settles, which a looser reltol reaches in a little over half the time.
 * In trim_mc at tt on the extracted core, 149 of 150 mismatch samples end at the same code as with
 * reltol=1e-4, and one, whose decision was marginal, one code higher.
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3 rshunt=1e12
+
+* With gear, a mismatch draw in about forty stopped the transient with "Timestep too small" a few
+* tens of ns after a step of ENC, a trim bit or CHKHI, whatever the RC below or a node shunt. The
+* trapezoidal rule took those draws through, and one in 120 other draws still stops. The 1 TOhm
+* shunt on every node stays (2.5 pA at 2.5 V, so line_pa reads that much high).
 
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
@@ -22,9 +27,8 @@ Vlevel nlevel 0 {level}
 Vrawcode nraw 0 {rawcode}
 
 * logic-side inputs through kit buffers
-* The .control steps the DC sources with alter, which gives ngspice no breakpoint. A bare step into a
-* buffer stopped the search with "Timestep too small", so each stepped source reaches its buffer
-* through 20 ns of RC.
+* The .control steps DC sources with alter, which gives ngspice no breakpoint, so each stepped source
+* reaches its buffer through 200 ns of RC.
 Ven en_src 0 pwl(0 0 10u 0 10.1u {vddl})
 Venc enc_step 0 dc 0
 Vt0 t0_step 0 dc 0
@@ -50,15 +54,15 @@ Rst4 t4_step t4_src 10k
 Rst5 t5_step t5_src 10k
 Rschkhi chkhi_step chkhi_src 10k
 Rschklo chklo_step chklo_src 10k
-Csenc enc_src 0 2p
-Cst0 t0_src 0 2p
-Cst1 t1_src 0 2p
-Cst2 t2_src 0 2p
-Cst3 t3_src 0 2p
-Cst4 t4_src 0 2p
-Cst5 t5_src 0 2p
-Cschkhi chkhi_src 0 2p
-Cschklo chklo_src 0 2p
+Csenc enc_src 0 20p
+Cst0 t0_src 0 20p
+Cst1 t1_src 0 20p
+Cst2 t2_src 0 20p
+Cst3 t3_src 0 20p
+Cst4 t4_src 0 20p
+Cst5 t5_src 0 20p
+Cschkhi chkhi_src 0 20p
+Cschklo chklo_src 0 20p
 
 Xben en en_src vddl 0 sg13g2_buf_1
 Xbenc enc enc_src vddl 0 sg13g2_buf_1

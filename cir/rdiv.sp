@@ -4,34 +4,34 @@
 + lvlb0 lvlb1 lvlb2 lvlb3 lvlb4 vdd vss
 
 * string, node sK sits K units above VSS
-XRtop top s25 vss rhigh w=1u l=213.4u b=0  $ up to 25.7113 units
-XRs25 s25 fnorm vss rhigh w=1u l=18u b=0  $ up to 25.0000 units
-XRfnorm fnorm fhi vss rhigh w=1u l=217.92u b=0  $ up to 24.9400 units
-XRfhi fhi s24 vss rhigh w=1u l=64.08u b=0  $ up to 24.2136 units
-XR24 s24 s23 vss rhigh w=1u l=300u b=0  $ 1 um wide for matching, 300 um sets the string current
-XR23 s23 s22 vss rhigh w=1u l=300u b=0
-XR22 s22 s21 vss rhigh w=1u l=300u b=0
-XR21 s21 s20 vss rhigh w=1u l=300u b=0
-XR20 s20 s19 vss rhigh w=1u l=300u b=0
-XR19 s19 s18 vss rhigh w=1u l=300u b=0
-XR18 s18 s17 vss rhigh w=1u l=300u b=0
-XR17 s17 s16 vss rhigh w=1u l=300u b=0
-XR16 s16 s15 vss rhigh w=1u l=300u b=0
-XR15 s15 s14 vss rhigh w=1u l=300u b=0
-XR14 s14 s13 vss rhigh w=1u l=300u b=0
-XR13 s13 s12 vss rhigh w=1u l=300u b=0
-XR12 s12 s11 vss rhigh w=1u l=300u b=0
-XR11 s11 s10 vss rhigh w=1u l=300u b=0
-XR10 s10 s9 vss rhigh w=1u l=300u b=0
-XR9 s9 s8 vss rhigh w=1u l=300u b=0
-XR8 s8 s7 vss rhigh w=1u l=300u b=0
-XR7 s7 s6 vss rhigh w=1u l=300u b=0
-XR6 s6 s5 vss rhigh w=1u l=300u b=0
-XR5 s5 s4 vss rhigh w=1u l=300u b=0
-XR4 s4 s3 vss rhigh w=1u l=300u b=0
-XR3 s3 s2 vss rhigh w=1u l=300u b=0
-XR2 s2 s1 vss rhigh w=1u l=300u b=0
-XR1 s1 vss vss rhigh w=1u l=300u b=0
+XRtop top s25 vss rhigh w=1u l=145.22u b=0  $ up to 25.7261 units
+XRs25 s25 fnorm vss rhigh w=1u l=16.62u b=0  $ up to 25.0000 units
+XRfnorm fnorm fhi vss rhigh w=1u l=162.31u b=0  $ up to 24.9169 units
+XRfhi fhi s24 vss rhigh w=1u l=21.07u b=0  $ up to 24.1053 units
+XR24 s24 s23 vss rhigh w=1u l=200u b=0  $ 1 um wide for matching, 200 um sets the string current
+XR23 s23 s22 vss rhigh w=1u l=200u b=0
+XR22 s22 s21 vss rhigh w=1u l=200u b=0
+XR21 s21 s20 vss rhigh w=1u l=200u b=0
+XR20 s20 s19 vss rhigh w=1u l=200u b=0
+XR19 s19 s18 vss rhigh w=1u l=200u b=0
+XR18 s18 s17 vss rhigh w=1u l=200u b=0
+XR17 s17 s16 vss rhigh w=1u l=200u b=0
+XR16 s16 s15 vss rhigh w=1u l=200u b=0
+XR15 s15 s14 vss rhigh w=1u l=200u b=0
+XR14 s14 s13 vss rhigh w=1u l=200u b=0
+XR13 s13 s12 vss rhigh w=1u l=200u b=0
+XR12 s12 s11 vss rhigh w=1u l=200u b=0
+XR11 s11 s10 vss rhigh w=1u l=200u b=0
+XR10 s10 s9 vss rhigh w=1u l=200u b=0
+XR9 s9 s8 vss rhigh w=1u l=200u b=0
+XR8 s8 s7 vss rhigh w=1u l=200u b=0
+XR7 s7 s6 vss rhigh w=1u l=200u b=0
+XR6 s6 s5 vss rhigh w=1u l=200u b=0
+XR5 s5 s4 vss rhigh w=1u l=200u b=0
+XR4 s4 s3 vss rhigh w=1u l=200u b=0
+XR3 s3 s2 vss rhigh w=1u l=200u b=0
+XR2 s2 s1 vss rhigh w=1u l=200u b=0
+XR1 s1 vss vss rhigh w=1u l=200u b=0
 
 * bias copy from the core
 XMBP1 pc   pb   vdd  vdd  sg13_hv_pmos w=4u l=4u ng=1     $ same size as the core diode, 0.5 uA at tt
@@ -42,7 +42,7 @@ XMBD2 nb   nb   vss  vss  sg13_hv_nmos w=2u l=4u ng=1     $ mirror unit
 XMBK  nb   encb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1   $ holds the mirror off when disabled
 
 * tail
-XMT1  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1  $ 8 mirror units, 2 uA at tt
+XMT1  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1  $ 8 mirror units, 4 uA at tt, string current under a third of it at code 63
 XMT2  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
 XMT3  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
 XMT4  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
@@ -53,7 +53,7 @@ XMT8  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
 XMTS  ts   enc  vss  vss  sg13_hv_nmos w=4u l=0.5u ng=1   $ opens the tail when disabled
 
 * input pair, VREF25 on XM1 and the feedback node on XM2
-XM1   d1   vref25 tail vss sg13_hv_nmos w=40u l=4u ng=4   $ 160 um2 for 0.8 mV sigma across the pair, weak inversion
+XM1   d1   vref25 tail vss sg13_hv_nmos w=40u l=4u ng=4   $ 160 um2 for 0.8 mV sigma across the pair
 XM2   top  fb   tail vss  sg13_hv_nmos w=40u l=4u ng=4    $ matched to XM1
 
 * mirror load
@@ -70,6 +70,9 @@ XMFH  fb   chkhib fhi vdd sg13_hv_pmos w=1u l=0.5u ng=1   $ carries no current, 
 XMFL  fb   chklob top vdd sg13_hv_pmos w=1u l=0.5u ng=1
 XMFN1 fb   chkhi fn   vdd sg13_hv_pmos w=1u l=0.5u ng=1   $ two in series, on only with both checks low
 XMFN2 fn   chklo fnorm vdd sg13_hv_pmos w=1u l=0.5u ng=1
+
+* FB takes the top's swing through CFF above the pole of the strips and XM2's gate
+XCFF  top  fb   cap_cmim w=26u l=26u                     $ about 1 pF
 
 * tap mux, NMOS up to 1.5 V and PMOS from 1.8 V
 XMS0  tap  lvl0  s10  vss  sg13_hv_nmos w=1u l=0.5u ng=1  $ 2 V of gate drive at slow

@@ -1,21 +1,23 @@
 #!/usr/bin/env python3
 """Writes cir/rdiv.sp, the buffered rhigh divider with its tap and feedback muxes."""
-import sys
 from pathlib import Path
 
-UNIT_L = 300.0
+UNIT_L = 200.0
 TAIL_UNITS = 8
 
-# The OTA sources the string current through its input imbalance, so its feedback input sits a few mV
-# below VREF25 in every mode. We place each feedback node that fraction lower in the string.
-LAG = 0.0024
+# The OTA sources the string current through its input imbalance, so its feedback input sits below
+# VREF25. Its tail copies the core's current, which falls as the code rises, so the lag depends on
+# the code where each mode is used. Means of rdiv_loop at tt, slow and fast: 8.3 mV at the code of
+# nominal R, 17.2 mV in CHKHI at code 63, 4.6 mV in CHKLO at code 0. Each feedback node sits that
+# fraction lower in the string.
+LAG = {"normal": 8.31e-3 / 2.5, "chkhi": 17.15e-3 / 2.5, "chklo": 4.57e-3 / 2.5}
 
 # nodes above s24, in units from VSS: CHKHI feedback, normal feedback, 2.5 V tap, top (CHKLO feedback)
 NODES = [
-    ("fhi", 25 * (1 - LAG) / 1.03),
-    ("fnorm", 25 * (1 - LAG)),
+    ("fhi", 25 * (1 - LAG["chkhi"]) / 1.03),
+    ("fnorm", 25 * (1 - LAG["normal"])),
     ("s25", 25.0),
-    ("top", 25 * (1 - LAG) / 0.97),
+    ("top", 25 * (1 - LAG["chklo"]) / 0.97),
 ]
 
 
@@ -53,7 +55,7 @@ XMBK  nb   encb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1   $ holds the mirror off
 XMTS  ts   enc  vss  vss  sg13_hv_nmos w=4u l=0.5u ng=1   $ opens the tail when disabled
 
 * input pair, VREF25 on XM1 and the feedback node on XM2
-XM1   d1   vref25 tail vss sg13_hv_nmos w=40u l=4u ng=4   $ 160 um2 for 0.8 mV sigma across the pair, weak inversion
+XM1   d1   vref25 tail vss sg13_hv_nmos w=40u l=4u ng=4   $ 160 um2 for 0.8 mV sigma across the pair
 XM2   top  fb   tail vss  sg13_hv_nmos w=40u l=4u ng=4    $ matched to XM1
 
 * mirror load
@@ -70,6 +72,9 @@ XMFH  fb   chkhib fhi vdd sg13_hv_pmos w=1u l=0.5u ng=1   $ carries no current, 
 XMFL  fb   chklob top vdd sg13_hv_pmos w=1u l=0.5u ng=1
 XMFN1 fb   chkhi fn   vdd sg13_hv_pmos w=1u l=0.5u ng=1   $ two in series, on only with both checks low
 XMFN2 fn   chklo fnorm vdd sg13_hv_pmos w=1u l=0.5u ng=1
+
+* FB takes the top's swing through CFF above the pole of the strips and XM2's gate
+XCFF  top  fb   cap_cmim w=26u l=26u                     $ about 1 pF
 
 * tap mux, NMOS up to 1.5 V and PMOS from 1.8 V
 XMS0  tap  lvl0  s10  vss  sg13_hv_nmos w=1u l=0.5u ng=1  $ 2 V of gate drive at slow
@@ -101,24 +106,33 @@ C16 fnorm vss 2f
 def tail_lines():
     lines = []
     for k in range(TAIL_UNITS):
-        note = f"  $ {TAIL_UNITS} mirror units, {TAIL_UNITS / 4:g} uA at tt" if k == 0 else ""
+        note = f"  $ {TAIL_UNITS} mirror units, {TAIL_UNITS / 2:g} uA at tt, string current under a third of it at code 63" if k == 0 else ""
         lines.append(f"XMT{k + 1}  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1{note}")
     return "\n".join(lines)
 
 
+PORTS = [
+    ".subckt {name} vref25 tap enc encb chkhi chkhib chklo chklob pb lvl0 lvl1 lvl2 lvl3 lvl4",
+    "+ lvlb0 lvlb1 lvlb2 lvlb3 lvlb4 vdd vss{extra}",
+]
+
+
+def netlist(name, extra=""):
+    lines = PORTS[0].format(name=name), PORTS[1].format(extra=extra)
+    body = string_lines() + OTA.format(tail=tail_lines()).split("\n")
+    if extra:
+        body = [line.replace("XM2   top  fb   tail", "XM2   top  g    tail") for line in body]
+    return [*lines, "", *body, f".ends {name}", ""]
+
+
 def main():
-    lines = [
-        "* rdiv: buffered rhigh divider, taps at 10, 15, 18, 20 and 25 units (written by cir/rdiv_gen.py)",
-        "",
-        ".subckt rdiv vref25 tap enc encb chkhi chkhib chklo chklob pb lvl0 lvl1 lvl2 lvl3 lvl4",
-        "+ lvlb0 lvlb1 lvlb2 lvlb3 lvlb4 vdd vss",
-        "",
-    ]
-    lines += string_lines()
-    lines += OTA.format(tail=tail_lines()).split("\n")
-    lines += [".ends rdiv", ""]
-    out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("rdiv.sp")
-    out.write_text("\n".join(lines))
+    root = Path(__file__).resolve().parent.parent
+    title = "* rdiv: buffered rhigh divider, taps at 10, 15, 18, 20 and 25 units (written by cir/rdiv_gen.py)"
+    (root / "cir/rdiv.sp").write_text("\n".join([title, "", *netlist("rdiv")]))
+
+    # the same divider with XM2's gate on its own port, for the loop-gain bench
+    title = "* rdiv_open: rdiv with the buffer's loop open at XM2's gate G (written by cir/rdiv_gen.py)"
+    (root / "benches/rdiv_open.inc").write_text("\n".join([title, "", *netlist("rdiv_open", " fb g")]))
 
 
 if __name__ == "__main__":
