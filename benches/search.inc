@@ -5,12 +5,11 @@
 * The search and the readings are DC settles, which a looser reltol reaches in a little over half the time.
 * In trim_mc at tt on the extracted core, 149 of 150 mismatch samples end at the same code as with
 * reltol=1e-4, and one, whose decision was marginal, one code higher.
-.options method=trap reltol=1e-3 rshunt=1e12
+.options method=trap reltol=1e-3
 
 * With gear, a mismatch draw in about forty stopped the transient with "Timestep too small" a few
-* tens of ns after a step of ENC, a trim bit or CHKHI, whatever the RC below or a node shunt. The
-* trapezoidal rule took those draws through, and one in 120 other draws still stops. The 1 TOhm
-* shunt on every node stays (2.5 pA at 2.5 V, so line_pa reads that much high).
+* tens of ns after a step of ENC, a trim bit or CHKHI. The trapezoidal rule took those draws through.
+* A 1 TOhm shunt on every node, tried with it, stopped two other draws that run without it.
 
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}

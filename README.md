@@ -11,26 +11,31 @@ calibrating itself at start-up against a shared 2.5 V reference, on about 2.4 uA
                |                                          |
    +-----------+-----------------------------+       +----+----+   +-----------+
    | namret_core (drawn)                     |       |  rdiv   |   | vdd_sense | VDD x 25/29
+   |                                         |       | buffer, |   |           |
+   |                                         |       | string  |   |           |
    |  bmref: beta multiplier, cascoded PMOS  |       +----+----+   +-----+-----+
    |         mirror, start-up, kill switch   |            | TAP          |
    |  rtrim: 6-bit binary rhigh trim   <--+  |         +--+---+    +-----+-----+
    |  refarray: PMOS copy, 5 branches ----+--+----+----+ cmp  |    | cmp       | against VREF25
    +---^-------^----------^-------------|---+    |    +--+---+    +-----+-----+
-       |EN     |TRIM[5:0] |LVL[4:0]     |READY  vrefsw --> VREF pin (low while ENC)
+       |EN     |TRIM[5:0] |LVL[4:0]     |READY  vrefsw --> VREF pin (low unless EN and not ENC)
        |       |          |             |               |CMP           |SUPPLY_OK
    +---+-------+----------+-------+  +--v---------------v--------------v---+
-   | lsup x13 (1.2 V to VDD)      |  | lsdn x3 (VDD to 1.2 V)               |
+   | lsup x15 (1.2 V to VDD)      |  | lsdn x3 (VDD to 1.2 V)               |
    +---^--------------------------+  +-----------------+-------------------+
        |                                               |
    +---+-----------------------------------------------v--+
    | namret_ctrl (SystemVerilog, sg13g2_stdcell)          |<-- ON, SEL[2:0], CLK (VDDL 1.2 V)
-   +------------------------------------------------------+--> DONE, EN/ENC/TRIM/LVL
+   +------------------------------------------------------+--> DONE, FAIL, EN/ENC/TRIM/LVL/CHK
 ```
 
 At each rise of ON the logic searches the 6-bit code of the bias resistor until VREF matches a tap of
 VREF25, then switches the comparators and dividers off and raises DONE. While it searches, the pin
-switch holds VREF low, so that a master stage sees neither the start-up nor the trial steps. The
-design, ports and results are in [doc/datasheet.rst](doc/datasheet.rst).
+switch holds VREF low, so that a master stage sees neither the start-up nor the trial steps. A search
+that ends at either end of the code range gets one more comparison with the taps moved 3 % outwards,
+and a VREF outside that window (the reference absent, for example) raises FAIL instead of DONE, with the
+pin held low. The shared line reaches only two gates in each copy, through a buffer that powers the
+divider from VDD. The design, ports and results are in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
