@@ -294,10 +294,12 @@ XR0_3 f3 0 0 rppd w=1u l=100u b=0
 Vunit unit 0 0.1
 XRU unit 0 0 rhigh w=1u l=2.6u b=0
 Vr16 r16 0 0.1
-XR16A r16 g1 0 rhigh w=1u l=90u b=0
-XR16B g1 g2 0 rhigh w=1u l=90u b=0
-XR16C g2 g3 0 rhigh w=1u l=90u b=0
-XR16D g3 0 0 rhigh w=1u l=90u b=0
+XR16A r16 g1 0 rhigh w=1u l=85.7u b=0
+XR16B g1 g2 0 rhigh w=1u l=85.7u b=0
+XR16C g2 g3 0 rhigh w=1u l=85.7u b=0
+XR16D g3 g4 0 rhigh w=1u l=85.7u b=0
+XR16E g4 g5 0 rhigh w=1u l=85.7u b=0
+XR16F g5 0 0 rhigh w=1u l=85.7u b=0
 
 * a closed trim switch, gate at VDD, source where the array sits above VSS
 Vgate gate 0 {vdd}
