@@ -5,8 +5,8 @@
 X1 inb in vddl vss sg13g2_inv_1
 
 * pull-downs
-XM1 outb in vss vss sg13_hv_nmos w=6u l=0.8u ng=2     $ 0.8 um long, as 0.45 um leaked 54 pA each in OFF at fast, 1.08 V at ss, 0 C still beats XM3
-XM2 out inb vss vss sg13_hv_nmos w=6u l=0.8u ng=2     $ matches XM1
+XM1 outb in vss vss sg13_hv_nmos w=4u l=0.6u ng=2     $ 0.45 um leaked 54 pA in OFF at fast, 0.6 um 8 pA, and 0.9 V at ss, 0 C still beats XM3
+XM2 out inb vss vss sg13_hv_nmos w=4u l=0.6u ng=2     $ matches XM1
 
 * cross-coupled loads
 XM3 outb out vdd vdd sg13_hv_pmos w=0.5u l=3u ng=1    $ narrow and long, weak against the pull-downs
