@@ -5,7 +5,10 @@ Namret comparator decision time on a one-code step at the calibrated code, analo
 * comparators on again at the calibrated code
 let vl = v(vddl)[length(time) - 1]
 let half = vl/2
-alter venc dc = $&vl
+let tnow = time[length(time) - 1]
+let tedge = tnow + 1n
+let old = v(srcenc)[length(time) - 1]
+alter venc pwl = [ 0 $&old $&tnow $&old $&tedge $&vl ]
 let now = now + 12u
 delete all
 stop when time > $&now
@@ -15,10 +18,13 @@ resume
 let decision_us = 0
 foreach step 1 0
   let trial = code + $step
+  let tnow = time[length(time) - 1]
+  let tedge = tnow + 1n
   foreach k 5 4 3 2 1 0
     let weight = 2^$k
     let drive = vl*(floor(trial/weight) - 2*floor(trial/(2*weight)))
-    alter vt$k dc = $&drive
+    let old = v(tsrc$k)[length(time) - 1]
+    alter vt$k pwl = [ 0 $&old $&tnow $&old $&tedge $&drive ]
   end
   let edge = now
   let now = now + 10u

@@ -26,58 +26,40 @@ Vlevel nlevel 0 {level}
 Vrawcode nraw 0 {rawcode}
 
 * logic-side inputs through kit buffers
-* The .control steps DC sources with alter, which gives ngspice no breakpoint, so each stepped source
-* reaches its buffer through 200 ns of RC.
+* The .control moves each stepped source with a 1 ns PWL edge from the time that the transient has
+* reached. An alter of a DC value gives ngspice no breakpoint, and steps made that way stopped about one
+* mismatch draw in sixty with "Timestep too small".
 Ven en_src 0 pwl(0 0 10u 0 10.1u {vddl})
-Venc enc_step 0 dc 0
-Vt0 t0_step 0 dc 0
-Vt1 t1_step 0 dc 0
-Vt2 t2_step 0 dc 0
-Vt3 t3_step 0 dc 0
-Vt4 t4_step 0 dc 0
-Vt5 t5_step 0 dc 0
-Vchkhi chkhi_step 0 dc 0
-Vchklo chklo_step 0 dc 0
+Venc srcenc 0 pwl(0 0 1 0)
+Vt0 tsrc0 0 pwl(0 0 1 0)
+Vt1 tsrc1 0 pwl(0 0 1 0)
+Vt2 tsrc2 0 pwl(0 0 1 0)
+Vt3 tsrc3 0 pwl(0 0 1 0)
+Vt4 tsrc4 0 pwl(0 0 1 0)
+Vt5 tsrc5 0 pwl(0 0 1 0)
+Vchkhi srcchkhi 0 pwl(0 0 1 0)
+Vchklo srcchklo 0 pwl(0 0 1 0)
 Vl0 l0_src 0 {lsel == 0 ? vddl : 0}
 Vl1 l1_src 0 {lsel == 1 ? vddl : 0}
 Vl2 l2_src 0 {lsel == 2 ? vddl : 0}
 Vl3 l3_src 0 {lsel == 3 ? vddl : 0}
 Vl4 l4_src 0 {lsel == 4 ? vddl : 0}
 
-Rsenc enc_step enc_src 10k
-Rst0 t0_step t0_src 10k
-Rst1 t1_step t1_src 10k
-Rst2 t2_step t2_src 10k
-Rst3 t3_step t3_src 10k
-Rst4 t4_step t4_src 10k
-Rst5 t5_step t5_src 10k
-Rschkhi chkhi_step chkhi_src 10k
-Rschklo chklo_step chklo_src 10k
-Csenc enc_src 0 20p
-Cst0 t0_src 0 20p
-Cst1 t1_src 0 20p
-Cst2 t2_src 0 20p
-Cst3 t3_src 0 20p
-Cst4 t4_src 0 20p
-Cst5 t5_src 0 20p
-Cschkhi chkhi_src 0 20p
-Cschklo chklo_src 0 20p
-
 Xben en en_src vddl 0 sg13g2_buf_1
-Xbenc enc enc_src vddl 0 sg13g2_buf_1
-Xbt0 t0 t0_src vddl 0 sg13g2_buf_1
-Xbt1 t1 t1_src vddl 0 sg13g2_buf_1
-Xbt2 t2 t2_src vddl 0 sg13g2_buf_1
-Xbt3 t3 t3_src vddl 0 sg13g2_buf_1
-Xbt4 t4 t4_src vddl 0 sg13g2_buf_1
-Xbt5 t5 t5_src vddl 0 sg13g2_buf_1
+Xbenc enc srcenc vddl 0 sg13g2_buf_1
+Xbt0 t0 tsrc0 vddl 0 sg13g2_buf_1
+Xbt1 t1 tsrc1 vddl 0 sg13g2_buf_1
+Xbt2 t2 tsrc2 vddl 0 sg13g2_buf_1
+Xbt3 t3 tsrc3 vddl 0 sg13g2_buf_1
+Xbt4 t4 tsrc4 vddl 0 sg13g2_buf_1
+Xbt5 t5 tsrc5 vddl 0 sg13g2_buf_1
 Xbl0 l0 l0_src vddl 0 sg13g2_buf_1
 Xbl1 l1 l1_src vddl 0 sg13g2_buf_1
 Xbl2 l2 l2_src vddl 0 sg13g2_buf_1
 Xbl3 l3 l3_src vddl 0 sg13g2_buf_1
 Xbl4 l4 l4_src vddl 0 sg13g2_buf_1
-Xbchkhi chkhi chkhi_src vddl 0 sg13g2_buf_1
-Xbchklo chklo chklo_src vddl 0 sg13g2_buf_1
+Xbchkhi chkhi srcchkhi vddl 0 sg13g2_buf_1
+Xbchklo chklo srcchklo vddl 0 sg13g2_buf_1
 
 * shared reference over its line
 Vr25 r25_src 0 2.5
@@ -92,6 +74,7 @@ Xdut vdd vddl 0 vref25 vref en enc t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 chkhi chklo 
 
 .control
 save v(vref) v(vdd) v(cmp) v(vddl) v(nlevel) v(nraw) v(xdut.tap) v(vref25) i(vr25) i(vsupply)
++ v(srcenc) v(tsrc0) v(tsrc1) v(tsrc2) v(tsrc3) v(tsrc4) v(tsrc5) v(srcchkhi) v(srcchklo)
 if $?search_temp
   option temp=$search_temp
 end
@@ -110,10 +93,13 @@ end
 let vl = v(vddl)[last]
 let level = v(nlevel)[last]
 let code = v(nraw)[last]
+let tnow = time[last]
+let tedge = tnow + 1n
 foreach b 5 4 3 2 1 0
   let weight = 2^$b
   let drive = vl*(floor(code/weight) - 2*floor(code/(2*weight)))
-  alter vt$b dc = $&drive
+  let old = v(tsrc$b)[length(time) - 1]
+  alter vt$b pwl = [ 0 $&old $&tnow $&old $&tedge $&drive ]
 end
 delete all
 stop when time > 30u
@@ -126,12 +112,16 @@ let vref_raw_pct = 100*(vref_raw/level - 1)
 
 * search: ENC, two cycles of settling, then one 4 us cycle a bit from the MSB
 let code = 32
+let tnow = time[length(time) - 1]
+let tedge = tnow + 1n
 foreach b 5 4 3 2 1 0
   let weight = 2^$b
   let drive = vl*(floor(code/weight) - 2*floor(code/(2*weight)))
-  alter vt$b dc = $&drive
+  let old = v(tsrc$b)[length(time) - 1]
+  alter vt$b pwl = [ 0 $&old $&tnow $&old $&tedge $&drive ]
 end
-alter venc dc = $&vl
+let old = v(srcenc)[length(time) - 1]
+alter venc pwl = [ 0 $&old $&tnow $&old $&tedge $&vl ]
 let now = 38u
 delete all
 stop when time > $&now
@@ -165,21 +155,27 @@ foreach b 5 4 3 2 1 0
   if $b gt 0
     let code = code + 2^($b - 1)
   end
+  let tnow = time[last]
+  let tedge = tnow + 1n
   foreach k 5 4 3 2 1 0
     let weight = 2^$k
     let drive = vl*(floor(code/weight) - 2*floor(code/(2*weight)))
-    alter vt$k dc = $&drive
+    let old = v(tsrc$k)[length(time) - 1]
+    alter vt$k pwl = [ 0 $&old $&tnow $&old $&tedge $&drive ]
   end
 end
 let tap_ratio_pct = 100*(v(xdut.tap)[last]/v(vref25)[last]/(level/2.5) - 1)
 
 * end of range: one more decision against a tap 3 % further out
 let failed = 0
+let tnow = time[length(time) - 1]
+let tedge = tnow + 1n
+let zero = 0
 if code eq 63
-  alter vchkhi dc = $&vl
+  alter vchkhi pwl = [ 0 $&zero $&tnow $&zero $&tedge $&vl ]
 end
 if code eq 0
-  alter vchklo dc = $&vl
+  alter vchklo pwl = [ 0 $&zero $&tnow $&zero $&tedge $&vl ]
 end
 if code eq 63 or code eq 0
   let now = now + 8u
@@ -199,9 +195,12 @@ if code eq 63 or code eq 0
 end
 
 * comparators and divider off, calibrated VREF
-alter venc dc = 0
-alter vchkhi dc = 0
-alter vchklo dc = 0
+let tnow = time[length(time) - 1]
+let tedge = tnow + 1n
+foreach source enc chkhi chklo
+  let old = v(src$source)[length(time) - 1]
+  alter v$source pwl = [ 0 $&old $&tnow $&old $&tedge $&zero ]
+end
 let from = now + 6u
 let now = now + 10u
 delete all
