@@ -2,14 +2,12 @@
 .include ../cir/namret_analog.sp
 .include ../cir/namret_core.sp
 
-* The search and the readings are DC settles, which a looser reltol reaches in a little over half the time.
-* In trim_mc at tt on the extracted core, 149 of 150 mismatch samples end at the same code as with
-* reltol=1e-4, and one, whose decision was marginal, one code higher.
-.options method=trap reltol=1e-3
-
-* With gear, a mismatch draw in about forty stopped the transient with "Timestep too small" a few
-* tens of ns after a step of ENC, a trim bit or CHKHI. The trapezoidal rule took those draws through.
-* A 1 TOhm shunt on every node, tried with it, stopped two other draws that run without it.
+* The logic inputs move on PWL edges, which give ngspice its breakpoints. Steps made by altering DC
+* values stopped about one mismatch draw in sixty with "Timestep too small", at reltol=1e-3, with gear
+* and with trap alike, and with the PWL edges one in about 120 still stopped there. At reltol=1e-4 those
+* draws complete. KLU factors this circuit about four times faster than the default solver, which pays
+* for the tighter tolerance.
+.options method=gear reltol=1e-4 klu
 
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}

@@ -167,12 +167,12 @@ Levels
 ====  =====  ==================================================  ============
 SEL   Level  Branch (W / L)                                      Code at tt
 ====  =====  ==================================================  ============
-0     1.0 V  saturated over triode, 1 um / 3.4 um each           21
-1     1.5 V  saturated over triode, 1 um / 2 um, over 360 um     27
-             of rhigh (R16)
-2     1.8 V  two stacked saturated, 1 um / 2 um                  21
-3     2.0 V  two stacked saturated, 1 um / 3.5 um                20
-4     2.5 V  two stacked saturated, 1 um / 10 um                 21
+0     1.0 V  saturated over triode, 1 um / 4.86 um each          21
+1     1.5 V  saturated over triode, 1 um / 2.855 um, over 514    27
+             um of rhigh (R16)
+2     1.8 V  two stacked saturated, 1 um / 2.86 um               22
+3     2.0 V  two stacked saturated, 1 um / 5 um                  21
+4     2.5 V  two stacked saturated, 1 um / 14.12 um              20
 ====  =====  ==================================================  ============
 
 R is 104 kOhm of rppd (four 100 um strips) in series with 63 binary-weighted units of rhigh, each
@@ -480,10 +480,12 @@ Layout
 The drawn core (bias, trim array and reference array) measures 13,832 um2 (115.7 um by 119.6 um), with zero
 DRC errors and an LVS match of 117 devices in ``signoff run signoff/namret_core.toml``. It is placed by
 ``layout/namret_core.tcl`` in Magic from the kit's device generators, with the sizes read from the
-schematic netlists. The PMOS mirror (M1, M2 and the two fingers each of M24 and M26) is one
-common-centroid row with dummies at its ends, M3 and M4 sit side by side, and M7 sits among the four M8
+schematic netlists. The PMOS mirror (two fingers each of M1, M2, M24 and M26, mirrored about one centre) is one
+common-centroid row with dummies at its ends. The layout script prints each device's centroid in that
+row and stops the build where M1's and M2's differ by more than 0.05 um, and all four devices now share
+one centroid. M3 and M4 sit side by side, and M7 sits among the four M8
 units in a 1:4 centroid with dummies. The 63 trim units form one array with a dummy at each end, the
-fixed rppd strips are cut like their neighbours, and R16's four strips run beside the trim array with a
+fixed rppd strips are cut like their neighbours, and R16's six strips run beside the trim array with a
 dummy at each end. Every port is labelled on metal in the top cell. ``scripts/kit_rules.py`` counts 0
 N+ areas outside a well further than 20 um from a substrate tie and 0 wide-line spacing violations. The
 bias core starts within 1.70 us of the later of ON and VDD at 3.0 V on the extracted netlist at
