@@ -2,12 +2,11 @@
 .include ../cir/namret_analog.sp
 .include ../cir/namret_core.sp
 
-* The logic inputs move on PWL edges, which give ngspice its breakpoints. Steps made by altering DC
-* values stopped about one mismatch draw in sixty with "Timestep too small", at reltol=1e-3, with gear
-* and with trap alike, and with the PWL edges one in about 120 still stopped there. At reltol=1e-4 those
-* draws complete. KLU factors this circuit about four times faster than the default solver, which pays
-* for the tighter tolerance.
-.options method=gear reltol=1e-4 klu
+* The logic inputs move on 1 ns PWL edges that start 10 ns after the time the transient has reached,
+* which gives ngspice its breakpoints ahead of it. Steps made by altering DC values, and PWL edges that
+* started at the time reached, stopped about one mismatch draw in a hundred with "Timestep too small".
+* KLU factors this circuit about four times faster than the default solver.
+.options method=gear reltol=1e-3 klu
 
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
@@ -91,7 +90,7 @@ end
 let vl = v(vddl)[last]
 let level = v(nlevel)[last]
 let code = v(nraw)[last]
-let tnow = time[last]
+let tnow = time[last] + 10n
 let tedge = tnow + 1n
 foreach b 5 4 3 2 1 0
   let weight = 2^$b
@@ -110,7 +109,7 @@ let vref_raw_pct = 100*(vref_raw/level - 1)
 
 * search: ENC, two cycles of settling, then one 4 us cycle a bit from the MSB
 let code = 32
-let tnow = time[length(time) - 1]
+let tnow = time[length(time) - 1] + 10n
 let tedge = tnow + 1n
 foreach b 5 4 3 2 1 0
   let weight = 2^$b
@@ -153,7 +152,7 @@ foreach b 5 4 3 2 1 0
   if $b gt 0
     let code = code + 2^($b - 1)
   end
-  let tnow = time[last]
+  let tnow = time[last] + 10n
   let tedge = tnow + 1n
   foreach k 5 4 3 2 1 0
     let weight = 2^$k
@@ -166,7 +165,7 @@ let tap_ratio_pct = 100*(v(xdut.tap)[last]/v(vref25)[last]/(level/2.5) - 1)
 
 * end of range: one more decision against a tap 3 % further out
 let failed = 0
-let tnow = time[length(time) - 1]
+let tnow = time[length(time) - 1] + 10n
 let tedge = tnow + 1n
 let zero = 0
 if code eq 63
@@ -193,7 +192,7 @@ if code eq 63 or code eq 0
 end
 
 * comparators and divider off, calibrated VREF
-let tnow = time[length(time) - 1]
+let tnow = time[length(time) - 1] + 10n
 let tedge = tnow + 1n
 foreach source enc chkhi chklo
   let old = v(src$source)[length(time) - 1]
