@@ -6,7 +6,7 @@ Namret comparator decision time on a one-code step at the calibrated code, analo
 let vl = v(vddl)[length(time) - 1]
 let half = vl/2
 let tnow = time[length(time) - 1] + 10n
-let tedge = tnow + 1n
+let tedge = tnow + 10n
 let old = v(srcenc)[length(time) - 1]
 alter venc pwl = [ 0 $&old $&tnow $&old $&tedge $&vl ]
 let now = now + 12u
@@ -19,7 +19,7 @@ let decision_us = 0
 foreach step 1 0
   let trial = code + $step
   let tnow = time[length(time) - 1] + 10n
-  let tedge = tnow + 1n
+  let tedge = tnow + 10n
   foreach k 5 4 3 2 1 0
     let weight = 2^$k
     let drive = vl*(floor(trial/weight) - 2*floor(trial/(2*weight)))

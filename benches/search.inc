@@ -2,9 +2,9 @@
 .include ../cir/namret_analog.sp
 .include ../cir/namret_core.sp
 
-* The logic inputs move on 1 ns PWL edges that start 10 ns after the time the transient has reached,
-* which gives ngspice its breakpoints ahead of it. Steps made by altering DC values, and PWL edges that
-* started at the time reached, stopped about one mismatch draw in a hundred with "Timestep too small".
+* The logic inputs move on 10 ns PWL edges that start 10 ns after the time the transient has reached,
+* which gives ngspice its breakpoints ahead of it. Steps made by altering DC values, and 1 ns PWL edges,
+* stopped about one mismatch draw in a hundred with "Timestep too small", most often at ENC's step.
 * KLU factors this circuit about four times faster than the default solver.
 .options method=gear reltol=1e-3 klu
 
@@ -91,7 +91,7 @@ let vl = v(vddl)[last]
 let level = v(nlevel)[last]
 let code = v(nraw)[last]
 let tnow = time[last] + 10n
-let tedge = tnow + 1n
+let tedge = tnow + 10n
 foreach b 5 4 3 2 1 0
   let weight = 2^$b
   let drive = vl*(floor(code/weight) - 2*floor(code/(2*weight)))
@@ -110,7 +110,7 @@ let vref_raw_pct = 100*(vref_raw/level - 1)
 * search: ENC, two cycles of settling, then one 4 us cycle a bit from the MSB
 let code = 32
 let tnow = time[length(time) - 1] + 10n
-let tedge = tnow + 1n
+let tedge = tnow + 10n
 foreach b 5 4 3 2 1 0
   let weight = 2^$b
   let drive = vl*(floor(code/weight) - 2*floor(code/(2*weight)))
@@ -153,7 +153,7 @@ foreach b 5 4 3 2 1 0
     let code = code + 2^($b - 1)
   end
   let tnow = time[last] + 10n
-  let tedge = tnow + 1n
+  let tedge = tnow + 10n
   foreach k 5 4 3 2 1 0
     let weight = 2^$k
     let drive = vl*(floor(code/weight) - 2*floor(code/(2*weight)))
@@ -166,7 +166,7 @@ let tap_ratio_pct = 100*(v(xdut.tap)[last]/v(vref25)[last]/(level/2.5) - 1)
 * end of range: one more decision against a tap 3 % further out
 let failed = 0
 let tnow = time[length(time) - 1] + 10n
-let tedge = tnow + 1n
+let tedge = tnow + 10n
 let zero = 0
 if code eq 63
   alter vchkhi pwl = [ 0 $&zero $&tnow $&zero $&tedge $&vl ]
@@ -193,7 +193,7 @@ end
 
 * comparators and divider off, calibrated VREF
 let tnow = time[length(time) - 1] + 10n
-let tedge = tnow + 1n
+let tedge = tnow + 10n
 foreach source enc chkhi chklo
   let old = v(src$source)[length(time) - 1]
   alter v$source pwl = [ 0 $&old $&tnow $&old $&tedge $&zero ]
