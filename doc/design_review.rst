@@ -347,3 +347,23 @@ later work.
      - serious
      - The row stays, and is pending with its best figure while it is missed (row 39).
      - ``idd_after_done`` in ``cal``.
+   * - 53
+     - Every divider tap moves with the trim code, because the buffer's tail copies the core's current,
+       so the end check's window sat off-centre: the high check tripped at +2.77 % of the level at slow
+       and +2.74 % at ss with bcs resistors, 0 C, the low check at -2.91 % (before any comparator
+       offset or divider mismatch). A copy at 63 between +2.8 and +3.0 % would be failed.
+     - minor
+     - Each feedback node is placed by the buffer's lag measured at the code where the search uses it
+       (CHKHI's at 63, CHKLO's at 0). The guard band is stated: the window's edges lie within about
+       0.2 % of ±3 % without mismatch, and the comparator's offset (0.47 % of the 1.0 V tap at 3 sigma)
+       and the divider's mismatch blur them further, so a copy within about 0.5 % of either edge may be
+       judged either way.
+     - ``rdiv_loop`` prints each mode's tap ratio at its own code at every corner. ``end_check_high``
+       and ``end_check_low`` at the crossings.
+   * - 54
+     - The divider's buffer rang after a change of feedback node: at slow, code 19, the tap peaked at
+       +3.6 % after CHKHI rose and settled in about 8 lobes at 3.3 MHz (phase margin near 25 degrees).
+     - note
+     - A 1 pF MIM capacitor from the string's top to the feedback node leads the loop.
+     - ``rdiv_phase_margin``: at least 45 degrees by double injection in every feedback mode, every
+       corner.
