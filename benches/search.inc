@@ -4,9 +4,10 @@
 
 * The logic inputs move on 10 ns PWL edges that start 10 ns after the time the transient has reached,
 * which gives ngspice its breakpoints ahead of it. Steps made by altering DC values, and 1 ns PWL edges,
-* stopped about one mismatch draw in a hundred with "Timestep too small", most often at ENC's step.
-* KLU factors this circuit about four times faster than the default solver.
-.options method=gear reltol=1e-3 klu
+* stopped about one mismatch draw in a hundred with "Timestep too small", most often at ENC's step,
+* and at reltol=1e-3 the edges below still stopped one draw in about 300. KLU factors this circuit about
+* four times faster than the default solver, which pays for reltol=1e-4.
+.options method=gear reltol=1e-4 klu
 
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
