@@ -5,7 +5,7 @@ Namret comparator decision time on a one-code step at the calibrated code, analo
 * comparators on again at the calibrated code
 let vl = v(vddl)[length(time) - 1]
 let half = vl/2
-let tnow = time[length(time) - 1] + 10n
+let tnow = time[length(time) - 1] + 500n
 let tedge = tnow + 10n
 let old = v(srcenc)[length(time) - 1]
 alter venc pwl = [ 0 $&old $&tnow $&old $&tedge $&vl ]
@@ -18,7 +18,7 @@ resume
 let decision_us = 0
 foreach step 1 0
   let trial = code + $step
-  let tnow = time[length(time) - 1] + 10n
+  let tnow = time[length(time) - 1] + 500n
   let tedge = tnow + 10n
   foreach k 5 4 3 2 1 0
     let weight = 2^$k
@@ -26,7 +26,7 @@ foreach step 1 0
     let old = v(tsrc$k)[length(time) - 1]
     alter vt$k pwl = [ 0 $&old $&tnow $&old $&tedge $&drive ]
   end
-  let edge = now
+  let edge = tnow
   let now = now + 10u
   delete all
   stop when time > $&now

@@ -2,11 +2,11 @@
 .include ../cir/namret_analog.sp
 .include ../cir/namret_core.sp
 
-* The logic inputs move on 10 ns PWL edges that start 10 ns after the time the transient has reached,
-* which gives ngspice its breakpoints ahead of it. Steps made by altering DC values, and 1 ns PWL edges,
-* stopped about one mismatch draw in a hundred with "Timestep too small", most often at ENC's step,
-* and at reltol=1e-3 the edges below still stopped one draw in about 300. KLU factors this circuit about
-* four times faster than the default solver, which pays for reltol=1e-4.
+* ENC rises at 30.5 us on a PWL of its own, and the other logic inputs move on 10 ns PWL edges that
+* the .control sets 0.5 us after the time the transient has reached. ENC's rise switches on the
+* comparators and the divider at once, and made by an alter (of a DC value, or of a PWL at or after the
+* time reached) it stopped about one mismatch draw in a hundred with "Timestep too small". KLU factors
+* this circuit about four times faster than the default solver, which pays for reltol=1e-4.
 .options method=gear reltol=1e-4 klu
 
 .param sel=4 vddl=1.2 vdd=3.3
@@ -28,7 +28,7 @@ Vrawcode nraw 0 {rawcode}
 * reached. An alter of a DC value gives ngspice no breakpoint, and steps made that way stopped about one
 * mismatch draw in sixty with "Timestep too small".
 Ven en_src 0 pwl(0 0 10u 0 10.1u {vddl})
-Venc srcenc 0 pwl(0 0 1 0)
+Venc srcenc 0 pwl(0 0 30.5u 0 30.51u {vddl})
 Vt0 tsrc0 0 pwl(0 0 1 0)
 Vt1 tsrc1 0 pwl(0 0 1 0)
 Vt2 tsrc2 0 pwl(0 0 1 0)
@@ -91,7 +91,7 @@ end
 let vl = v(vddl)[last]
 let level = v(nlevel)[last]
 let code = v(nraw)[last]
-let tnow = time[last] + 10n
+let tnow = time[last] + 500n
 let tedge = tnow + 10n
 foreach b 5 4 3 2 1 0
   let weight = 2^$b
@@ -110,7 +110,7 @@ let vref_raw_pct = 100*(vref_raw/level - 1)
 
 * search: ENC, two cycles of settling, then one 4 us cycle a bit from the MSB
 let code = 32
-let tnow = time[length(time) - 1] + 10n
+let tnow = time[length(time) - 1] + 500n
 let tedge = tnow + 10n
 foreach b 5 4 3 2 1 0
   let weight = 2^$b
@@ -118,8 +118,6 @@ foreach b 5 4 3 2 1 0
   let old = v(tsrc$b)[length(time) - 1]
   alter vt$b pwl = [ 0 $&old $&tnow $&old $&tedge $&drive ]
 end
-let old = v(srcenc)[length(time) - 1]
-alter venc pwl = [ 0 $&old $&tnow $&old $&tedge $&vl ]
 let now = 38u
 delete all
 stop when time > $&now
@@ -153,7 +151,7 @@ foreach b 5 4 3 2 1 0
   if $b gt 0
     let code = code + 2^($b - 1)
   end
-  let tnow = time[last] + 10n
+  let tnow = time[last] + 500n
   let tedge = tnow + 10n
   foreach k 5 4 3 2 1 0
     let weight = 2^$k
@@ -166,7 +164,7 @@ let tap_ratio_pct = 100*(v(xdut.tap)[last]/v(vref25)[last]/(level/2.5) - 1)
 
 * end of range: one more decision against a tap 3 % further out
 let failed = 0
-let tnow = time[length(time) - 1] + 10n
+let tnow = time[length(time) - 1] + 500n
 let tedge = tnow + 10n
 let zero = 0
 if code eq 63
@@ -193,7 +191,7 @@ if code eq 63 or code eq 0
 end
 
 * comparators and divider off, calibrated VREF
-let tnow = time[length(time) - 1] + 10n
+let tnow = time[length(time) - 1] + 500n
 let tedge = tnow + 10n
 foreach source enc chkhi chklo
   let old = v(src$source)[length(time) - 1]
