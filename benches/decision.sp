@@ -1,14 +1,13 @@
 Namret comparator decision time on a one-code step at the calibrated code, analog side
 .include search.inc
+
+* ENC on again at 80.5 us, after the search's reading of VREF, on the rig's own PWL
+.param enc_again=80.5u
 .control
 
 * comparators on again at the calibrated code
 let vl = v(vddl)[length(time) - 1]
 let half = vl/2
-let tnow = time[length(time) - 1] + 500n
-let tedge = tnow + 10n
-let old = v(srcenc)[length(time) - 1]
-alter venc pwl = [ 0 $&old $&tnow $&old $&tedge $&vl ]
 let now = now + 12u
 delete all
 stop when time > $&now
@@ -18,8 +17,8 @@ resume
 let decision_us = 0
 foreach step 1 0
   let trial = code + $step
-  let tnow = time[length(time) - 1] + 500n
-  let tedge = tnow + 10n
+  let tnow = time[length(time) - 1] + 513.7n
+  let tedge = tnow + 10.3n
   foreach k 5 4 3 2 1 0
     let weight = 2^$k
     let drive = vl*(floor(trial/weight) - 2*floor(trial/(2*weight)))

@@ -4,10 +4,10 @@
 + lvlb0 lvlb1 lvlb2 lvlb3 lvlb4 vdd vss fb g
 
 * string, node sK sits K units above VSS
-XRtop top s25 vss rhigh w=1u l=145.22u b=0  $ up to 25.7261 units
-XRs25 s25 fnorm vss rhigh w=1u l=16.62u b=0  $ up to 25.0000 units
-XRfnorm fnorm fhi vss rhigh w=1u l=162.31u b=0  $ up to 24.9169 units
-XRfhi fhi s24 vss rhigh w=1u l=21.07u b=0  $ up to 24.1053 units
+XRtop top s25 vss rhigh w=1u l=142.64u b=0  $ up to 25.7132 units
+XRs25 s25 fnorm vss rhigh w=1u l=21.5u b=0  $ up to 25.0000 units
+XRfnorm fnorm fhi vss rhigh w=1u l=166.97u b=0  $ up to 24.8925 units
+XRfhi fhi s24 vss rhigh w=1u l=11.53u b=0  $ up to 24.0577 units
 XR24 s24 s23 vss rhigh w=1u l=200u b=0  $ 1 um wide for matching, 200 um sets the string current
 XR23 s23 s22 vss rhigh w=1u l=200u b=0
 XR22 s22 s21 vss rhigh w=1u l=200u b=0

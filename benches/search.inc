@@ -2,12 +2,13 @@
 .include ../cir/namret_analog.sp
 .include ../cir/namret_core.sp
 
-* ENC rises at 30.5 us on a PWL of its own, and the other logic inputs move on 10 ns PWL edges that
-* the .control sets 0.5 us after the time the transient has reached. ENC's rise switches on the
-* comparators and the divider at once, and made by an alter (of a DC value, or of a PWL at or after the
-* time reached) it stopped about one mismatch draw in a hundred with "Timestep too small". KLU factors
-* this circuit about four times faster than the default solver, which pays for reltol=1e-4.
-.options method=gear reltol=1e-4 klu
+* ENC rises at 30.5 us and falls at 70.5 us on a PWL of its own, since each of its edges switches the
+* comparators and the divider at once. The other logic inputs move on PWL edges that the .control sets
+* 513.7 ns after the time the transient has reached and makes 10.3 ns long. Steps made by altering DC
+* values, an altered ENC and edges at round offsets stopped about one mismatch draw in a hundred with
+* "Timestep too small", whatever the method and tolerance. 10 aF on every node took through draws that
+* still stopped, and KLU factors this circuit about four times faster than the default solver.
+.options method=gear reltol=1e-3 klu cshunt=1e-17
 
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
@@ -28,7 +29,8 @@ Vrawcode nraw 0 {rawcode}
 * reached. An alter of a DC value gives ngspice no breakpoint, and steps made that way stopped about one
 * mismatch draw in sixty with "Timestep too small".
 Ven en_src 0 pwl(0 0 10u 0 10.1u {vddl})
-Venc srcenc 0 pwl(0 0 30.5u 0 30.51u {vddl})
+.param enc_again=1
+Venc srcenc 0 pwl(0 0 30.5u 0 30.51u {vddl} 70.5u {vddl} 70.51u 0 {enc_again} 0 {enc_again + 10n} {vddl})
 Vt0 tsrc0 0 pwl(0 0 1 0)
 Vt1 tsrc1 0 pwl(0 0 1 0)
 Vt2 tsrc2 0 pwl(0 0 1 0)
@@ -91,8 +93,8 @@ end
 let vl = v(vddl)[last]
 let level = v(nlevel)[last]
 let code = v(nraw)[last]
-let tnow = time[last] + 500n
-let tedge = tnow + 10n
+let tnow = time[last] + 513.7n
+let tedge = tnow + 10.3n
 foreach b 5 4 3 2 1 0
   let weight = 2^$b
   let drive = vl*(floor(code/weight) - 2*floor(code/(2*weight)))
@@ -110,8 +112,8 @@ let vref_raw_pct = 100*(vref_raw/level - 1)
 
 * search: ENC, two cycles of settling, then one 4 us cycle a bit from the MSB
 let code = 32
-let tnow = time[length(time) - 1] + 500n
-let tedge = tnow + 10n
+let tnow = time[length(time) - 1] + 513.7n
+let tedge = tnow + 10.3n
 foreach b 5 4 3 2 1 0
   let weight = 2^$b
   let drive = vl*(floor(code/weight) - 2*floor(code/(2*weight)))
@@ -151,8 +153,8 @@ foreach b 5 4 3 2 1 0
   if $b gt 0
     let code = code + 2^($b - 1)
   end
-  let tnow = time[last] + 500n
-  let tedge = tnow + 10n
+  let tnow = time[last] + 513.7n
+  let tedge = tnow + 10.3n
   foreach k 5 4 3 2 1 0
     let weight = 2^$k
     let drive = vl*(floor(code/weight) - 2*floor(code/(2*weight)))
@@ -164,8 +166,8 @@ let tap_ratio_pct = 100*(v(xdut.tap)[last]/v(vref25)[last]/(level/2.5) - 1)
 
 * end of range: one more decision against a tap 3 % further out
 let failed = 0
-let tnow = time[length(time) - 1] + 500n
-let tedge = tnow + 10n
+let tnow = time[length(time) - 1] + 513.7n
+let tedge = tnow + 10.3n
 let zero = 0
 if code eq 63
   alter vchkhi pwl = [ 0 $&zero $&tnow $&zero $&tedge $&vl ]
@@ -173,29 +175,31 @@ end
 if code eq 0
   alter vchklo pwl = [ 0 $&zero $&tnow $&zero $&tedge $&vl ]
 end
-if code eq 63 or code eq 0
-  let now = now + 8u
-  delete all
-  stop when time > $&now
-  resume
-  let last = length(time) - 1
-  if time[last] lt now
-    let stopped = 1
-  end
-  if code eq 63 and v(cmp)[last] gt vl/2
-    let failed = 1
-  end
-  if code eq 0 and v(cmp)[last] lt vl/2
-    let failed = 1
-  end
+
+* The end check's decision slot is kept whatever the code, because ENC falls at a fixed time
+let now = now + 8u
+delete all
+stop when time > $&now
+resume
+let last = length(time) - 1
+if time[last] lt now
+  let stopped = 1
+end
+if code eq 63 and v(cmp)[last] gt vl/2
+  let failed = 1
+end
+if code eq 0 and v(cmp)[last] lt vl/2
+  let failed = 1
 end
 
-* comparators and divider off, calibrated VREF
-let tnow = time[length(time) - 1] + 500n
-let tedge = tnow + 10n
-foreach source enc chkhi chklo
-  let old = v(src$source)[length(time) - 1]
-  alter v$source pwl = [ 0 $&old $&tnow $&old $&tedge $&zero ]
+* comparators and divider off at 70.5 us, the checks 2 us later, calibrated VREF
+let tnow = time[length(time) - 1] + 2513.7n
+let tedge = tnow + 10.3n
+if code eq 63
+  alter vchkhi pwl = [ 0 $&vl $&tnow $&vl $&tedge $&zero ]
+end
+if code eq 0
+  alter vchklo pwl = [ 0 $&vl $&tnow $&vl $&tedge $&zero ]
 end
 let from = now + 6u
 let now = now + 10u

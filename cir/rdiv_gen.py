@@ -7,10 +7,10 @@ TAIL_UNITS = 8
 
 # The OTA sources the string current through its input imbalance, so its feedback input sits below
 # VREF25. Its tail copies the core's current, which falls as the code rises, so the lag depends on
-# the code where each mode is used. Means of rdiv_loop at tt, slow and fast: 8.3 mV at the code of
-# nominal R, 17.2 mV in CHKHI at code 63, 4.6 mV in CHKLO at code 0. Each feedback node sits that
+# the code where each mode is used. Means of rdiv_loop at tt, slow and fast: 10.8 mV at the code of
+# nominal R, 22.1 mV in CHKHI at code 63, 5.8 mV in CHKLO at code 0. Each feedback node sits that
 # fraction lower in the string.
-LAG = {"normal": 8.31e-3 / 2.5, "chkhi": 17.15e-3 / 2.5, "chklo": 4.57e-3 / 2.5}
+LAG = {"normal": 10.75e-3 / 2.5, "chkhi": 22.06e-3 / 2.5, "chklo": 5.82e-3 / 2.5}
 
 # nodes above s24, in units from VSS: CHKHI feedback, normal feedback, 2.5 V tap, top (CHKLO feedback)
 NODES = [
