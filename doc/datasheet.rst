@@ -3,8 +3,8 @@ Namret datasheet
 
 Namret is a programmable voltage reference hard macro on IHP SG13G2 thick-oxide (sg13_hv) devices. It
 gives one of five levels (1.0, 1.5, 1.8, 2.0 and 2.5 V) from a 3.0 to 3.6 V supply over 0 to 70 C, and
-trims itself at every rise of ON against a shared 2.5 V reference. After calibration it runs on about
-2.4 uA at 3.3 V, and the comparators, dividers and the shared reference are no longer needed.
+trims itself at every rise of ON against a shared 2.5 V reference. After calibration it runs on 1.4 to
+1.7 uA at 3.3 V, and the comparators, dividers and the shared reference are no longer needed.
 
 A beta-multiplier sets a branch current that depends on a resistor R and on device parameters. A PMOS
 copy of twice that current flows into the selected branch of the reference array, which turns it into
@@ -65,13 +65,17 @@ Shared reference line
 ~~~~~~~~~~~~~~~~~~~~~
 
 VREF25 reaches only two gates in each copy: the divider's buffer and the supply comparator. The divider
-string hangs on the buffer's output and is powered from VDD, so a calibrating copy draws only gate
-current from the line, and an unpowered or OFF copy draws only leakage (``line_load_calibrating`` and
-``line_load_unpowered``, figures below). The line's own drop then comes from the copies' leakage and
-gate currents alone, so N copies on a line of resistance R lose N x I x R. We budget 0.2 % of the
-2.5 V level (5 mV) for that drop, which the figures below leave with a margin of many decades for a
-million copies on any line of practical resistance. The ``shared_line`` bench runs one copy's search
-with a sink of fifteen times its own line current on the same 5 kOhm line.
+string hangs on the buffer's output and is powered from VDD, so a calibrating copy draws only gate and
+leakage current from the line, at most 17 pA (``line_load_calibrating``). A copy in OFF draws 0.3 to
+0.6 pA once its VDD is up, and at most 386 pA at tt while its VDD passes through 0 to 3.6 V
+(``line_load_unpowered``, 0.2 V steps, VDDL at 0 or 1.2 V). No junction from VREF25 conducts at any VDD.
+
+N copies on a line of resistance R lose N x I x R. We give that drop 0.2 % of the 2.5 V level (5 mV), so
+the rule for the substrate is N x R at most 290 MOhm for calibrating copies (I = 17 pA): sixteen copies
+may share any line up to 18 MOhm, and a million copies need a line of at most 290 Ohm, or one driver for
+each group. Copies whose VDD is ramping draw up to 386 pA each, so a group should not calibrate while many
+copies on its line are powering up. The ``shared_line`` bench runs one copy's search with a sink of
+fifteen times its own line current on the same 5 kOhm line.
 
 Absolute ratings
 ----------------
@@ -184,14 +188,16 @@ Electrical characteristics
 --------------------------
 
 Min and max are over the three locked corners (tt at 3.3 V and 27 C; ss with wcs resistors at 3.0 V and
-0 C; ff with bcs resistors at 3.6 V and 70 C) and every level, typ is at tt. Every figure is from the CI
-run of ``signoff run signoff/namret.toml`` for this release (``SIGNOFF PASS namret``). The source column says what was simulated:
-"extracted core" means the drawn core's C-extracted netlist (bias, trim and reference array) with the pin
-switch, comparators, dividers and shifters as schematics and the logic in d_cosim.
+0 C; ff with bcs resistors at 3.6 V and 70 C) and every level, typ is at tt. Every figure is from the run
+of ``signoff run signoff/namret.toml`` in ``bash .ci/run`` on a clean clone of this release, which ended
+``SIGNOFF OPEN namret`` with the rows marked pending below. Benches that hold the core simulate its
+C-extracted netlist (bias, trim and reference array), with the pin switch, comparators, divider, supply
+sense and shifters as schematics and the logic in d_cosim. "Not measured" means that a run of the row
+stopped (see Simulation cost and the pending list).
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 24 7 12 7 5 8 11 12
+   :widths: 26 24 7 12 7 5 8 15
 
    * - Parameter
      - Conditions
@@ -200,169 +206,222 @@ switch, comparators, dividers and shifters as schematics and the logic in d_cosi
      - Max
      - Unit
      - Limit
-     - Source
      - Row
    * - Error after calibration
      - every level, whole circuit, at the corner's temperature
-     - -0.18
-     - -0.07 to +0.37
-     - +0.77
+     - +0.02
+     - +0.05 to +0.52
+     - +0.66
      - %
      - ±3
-     - extracted core
      - vref_cal
    * - Error after trim, mean ± 3 sigma
      - 30 mismatch samples, tt, every level
-     - -0.83
      -
-     - +1.82
+     - not measured
+     -
      - %
      - ±4
-     - extracted core
-     - vref_trim_mc
-   * - Untrimmed error, mean ± 3 sigma
-     - code of nominal R, 30 samples, tt
-     - -7.00
-     -
-     - +5.83
-     - %
-     - printed
-     - extracted core
-     - vref_raw_mc
+     - vref_trim_mc (pending)
    * - VDD at 3.0 V to VREF within 3 %
      - 10 us VDD ramp with ON
-     - 64.2
-     - 65.1 to 65.8
-     - 66.3
+     - 64.4
+     - 65.3 to 66.3
+     - 66.7
      - us
      - ≤ 100
-     - extracted core
      - t_ready
    * - VDD current after DONE
      - 3.3 V, 27 C, comparators off
-     - 2.00
-     - 2.00 to 2.48
-     - 2.48
+     - 1.36
+     - 1.36 to 1.67
+     - 1.67
      - uA
      - ≤ 3 at tt
-     - extracted core
      - idd_on
+   * - VDD current after DONE, every corner
+     - comparators off
+     - 0.86
+     -
+     - 2.67
+     - uA
+     - ≤ 3
+     - idd_after_done
    * - Drift, 0 to 70 C
      - 27 C calibration, code frozen
-     - -2.65
-     - -2.62 to +4.79
-     - +5.04
+     - -2.85
+     - -2.84 to +4.88
+     - +4.91
      - %
      - ±8
-     - extracted core
      - drift
    * - Line regulation
      - 3.0 to 3.6 V, code frozen
-     - 0.20
-     - 0.24 to 0.81
-     - 0.90
+     - 0.35
+     - 0.42 to 1.41
+     - 1.55
      - %/V
      - ≤ 3
-     - extracted core
      - line
    * - OFF current
      - fast, four OFF cases
-     - 0.93
+     - 0.87
      -
-     - 1.01
+     - 0.92
      - nA
      - ≤ 10
-     - extracted core
      - idd_off
    * - Bias core start-up
      - ON on a steady supply, 1 us and 1 ms ramps
      - 0
-     - 0 to 1.45
-     - 1.70
+     - 0 to 1.28
+     - 1.41
      - us
      - ≤ 20
-     - extracted core
      - startup
    * - 2.5 V error after a slow or stalled ramp
      - 1 ms ramp, or 100 us at 2.4 V
-     - -0.07
-     - -0.07 to +0.65
-     - +0.75
+     - +0.08
+     -
+     - +0.86
      - %
      - ±3
-     - extracted core
      - cal_ramp_vref
    * - VDD at 3.0 V to VREF on those ramps
      -
-     - 22.7
-     - 25.5 to 57.6
-     - 58.3
+     - 25.9
+     -
+     - 58.6
      - us
      - ≤ 100
-     - extracted core
      - cal_ramp_t_ready
    * - VREF before DONE, above the level
      - ON's rise to DONE
-     - -0.18
-     - -0.06 to +0.37
-     - +0.77
+     - +0.02
+     -
+     - +0.66
      - %
      - ≤ 10
-     - extracted core
      - vref_peak
    * - Comparator decision, one-code step
      - SEL 1 and 4, at the calibrated code
-     - 1.22
-     - 1.76 to 2.66
-     - 2.66
+     -
+     - not measured
+     -
      - us
      - ≤ 4
-     - extracted core
-     - decision_time
+     - decision_time (pending)
    * - Calibrated code
      - no mismatch
      - 18
-     - 20 to 27
-     - 29
+     - 19 to 27
+     - 31
      -
      - 2 to 61
-     - extracted core
      - code_low, code_high
    * - Calibrated code, 1.5 V
      - 30 mismatch samples, slow and fast
-     - 23
+     - 22
      -
-     - 31
+     - 32
      -
      - 1 to 62
-     - extracted core
      - code_mc_1v5
+   * - Without VREF25: DONE, highest
+     - SEL 0 and 4, line pulled low
+     -
+     -
+     - 0.0002
+     - % of VDDL
+     - ≤ 10
+     - no_reference
+   * - Without VREF25: FAIL at the end
+     - SEL 0 and 4
+     - 100
+     -
+     -
+     - % of VDDL
+     - ≥ 90
+     - no_reference_fail
+   * - Without VREF25: VREF pin, highest
+     - SEL 0 and 4, after the supply ramp
+     -
+     - 0.20
+     - 0.31
+     - mV
+     - ≤ 100
+     - no_reference_pin
+   * - Error after a brown-out in the search
+     - VDD at 0.3 V from 35.0 to 35.5 us, SEL 4
+     - +0.08
+     - +0.08
+     - +0.35
+     - %
+     - ±3
+     - brownout_restart
+   * - VREF pin after ON falls in the search
+     - slow, SEL 4, until the next calibration
+     -
+     -
+     - 0.05
+     - mV
+     - ≤ 100
+     - onfall_pin
+   * - Line current, unpowered or OFF copy
+     - VDD 0 to 3.6 V, VDDL 0 or 1.2 V
+     - 0.26
+     -
+     - 386
+     - pA
+     - ≤ 10000
+     - line_load_unpowered
+   * - Line current, calibrating copy
+     - every level
+     -
+     -
+     - 17
+     - pA
+     - ≤ 40000
+     - line_load_calibrating (pending)
+   * - Error with fifteen more copies' line current
+     - 5 kOhm line, every level
+     -
+     - not measured
+     -
+     - %
+     - ±3
+     - shared_line (pending)
+   * - Divider buffer phase margin
+     - normal, CHKHI and CHKLO modes
+     - 60.8
+     - 61.0 to 71.1
+     - 72.0
+     - deg
+     - ≥ 45
+     - rdiv_phase_margin
    * - Model against the core
      - calibrated code, 0 to 70 C, every level
-     - -0.16
-     - +0.37
-     - +0.37
+     - -0.17
+     - -0.17
+     - -0.12
      - %
      - ±1
-     - model and extracted core
      - model_agreement
    * - Model against the core, supply
      - code 32, 27 C, 3.0 and 3.6 V
-     - -0.09
-     - +0.09
-     - +0.09
+     - +0.05
+     - +0.05
+     - +0.06
      - %
      - ±1
-     - model and extracted core
      - model_line
    * - Logic bench failures
-     - 308 cases, 3124 checks
+     - 1224 cases, 32079 checks
      -
      - 0
      -
      -
      - 0
-     - RTL in Icarus
      - logic_bench
    * - Outputs unknown after reset
      - four-state, from an unknown state
@@ -371,7 +430,6 @@ switch, comparators, dividers and shifters as schematics and the logic in d_cosi
      -
      -
      - 0
-     - RTL in Icarus
      - logic_reset
    * - Routed logic, violations
      - slow and fast, 5 % derate
@@ -380,57 +438,55 @@ switch, comparators, dividers and shifters as schematics and the logic in d_cosi
      -
      -
      - 0
-     - OpenROAD flow
      - flow_violations
    * - Setup slack, worst
      - slow and fast, 5 % derate
      -
-     - 18.71
+     - 18.38
      -
      - ns
      - ≥ 0
-     - OpenROAD flow
      - flow_setup
    * - Hold slack, worst
      - slow and fast, 5 % derate
      -
-     - 0.125
+     - 0.126
      -
      - ns
      - ≥ 0
-     - OpenROAD flow
      - flow_hold
    * - Core area
      - bounding box
      -
-     - 13832
+     - 14304
      -
      - um2
      - reported
-     - layout
      - area
 
-The stretch rows are printed and gate nothing: drift within ±4 % is missed at +5.04 % (2.5 V, fast), and
-the OFF current within 1 nA at 1.01 nA (after a calibration, fast).
+The stretch rows are printed and gate nothing: drift within ±4 % is missed at +4.91 % (2.5 V, fast), and
+the OFF current within 1 nA is met at 0.92 nA.
 
 Current after DONE
 ~~~~~~~~~~~~~~~~~~
 
-VDD current after DONE, comparators off, from ``cal`` in the same run (extracted core). Only tt has a
-limit (3 uA).
+VDD current after DONE, comparators off, from ``cal`` in the same run (extracted core). The project's
+row ``idd_after_done`` holds every corner to 3 uA, and the specification holds tt.
 
 =====  ==================  ==================  ==================
 Level  slow (3.0 V, 0 C)   tt (3.3 V, 27 C)    fast (3.6 V, 70 C)
 =====  ==================  ==================  ==================
-1.0 V  1.80 uA             2.41 uA             3.13 uA
-1.5 V  1.46 uA             2.00 uA             2.98 uA
-1.8 V  1.33 uA             2.41 uA             4.02 uA
-2.0 V  1.56 uA             2.48 uA             3.58 uA
-2.5 V  1.87 uA             2.40 uA             3.04 uA
+1.0 V  1.17 uA             1.62 uA             2.12 uA
+1.5 V  0.99 uA             1.36 uA             2.02 uA
+1.8 V  0.86 uA             1.57 uA             2.67 uA
+2.0 V  1.05 uA             1.67 uA             2.46 uA
+2.5 V  1.29 uA             1.67 uA             2.12 uA
 =====  ==================  ==================  ==================
 
 The bias current rises with temperature and with the bias resistor's corner, so the fast corner draws
 most. The calibrated code also differs between levels at one corner, which moves the current with it.
+The bias branches run at about 0.7 of the release's current, with the array's stacks lengthened to keep
+each level near its code.
 
 Crossings
 ---------
@@ -438,23 +494,27 @@ Crossings
 The locked corners pair ss with wcs resistors and ff with bcs, where the MOS and resistor shifts partly
 cancel. ``signoff/crossings.toml`` adds the corners where they add up, with the project's own limits:
 ss with bcs resistors at 3.0 V, 1.08 V logic, 0 and 70 C; ff with wcs resistors at 3.6 V, 1.32 V logic,
-0 and 70 C; and ff with bcs resistors at 3.0 V and 70 C. Figures from the CI run of
-``signoff run signoff/crossings.toml`` (extracted core).
+0 and 70 C; and ff with bcs resistors at 3.0 V and 70 C. Figures from the run of
+``signoff run signoff/crossings.toml`` in the same ``bash .ci/run`` (extracted core, no mismatch).
 
 ==================  ==============  ==========  ==============  ======================  ==============
 Corner              Error after     Codes       Drift 0 to      Error after             VREF before
                     trim                        70 C            calibration, SEL 0, 4   DONE
 ==================  ==============  ==========  ==============  ======================  ==============
-ss/bcs, 0 C         -0.17 to +0.10  31 to 55    -2.63 to +4.88  +0.10, -0.09            +0.10 at most
-ss/bcs, 70 C        -0.15 to +0.48  37 to 54    (as at 0 C)     +0.25, +0.23            +0.25 at most
-ff/wcs, 0 C         0.00 to +0.33   5 to 21     (as at 70 C)    +0.23, +0.10            +0.25 at most
-ff/wcs, 70 C        -0.15 to +0.60  6 to 25     -2.55 to +4.60  +0.98, +0.55            +0.99 at most
-ff/bcs, 3.0 V 70 C  -0.14 to +0.49  18 to 29    -2.66 to +5.01  -0.14, +0.49            +0.49 at most
+ss/bcs, 0 C         -0.37 to +0.22  30 to 60    -2.76 to +4.83  -0.12, -0.19            -0.12 at most
+ss/bcs, 70 C        -0.42 to +0.03  37 to 57    (as at 0 C)     -0.42, -0.20            -0.20 at most
+ff/wcs, 0 C         +0.43 to +1.20  5 to 21     (as at 70 C)    +1.20, +0.43            +1.20 at most
+ff/wcs, 70 C        +0.06 to +1.69  6 to 25     -2.88 to +4.84  +0.89, +1.17            +1.17 at most
+ff/bcs, 3.0 V 70 C  -0.17 to +1.04  17 to 28    -2.80 to +4.96  +0.23, +0.41            +0.41 at most
 limit               ±3 %            2 to 61     ±8 %            ±3 %                    10 %
 ==================  ==============  ==========  ==============  ======================  ==============
 
 The drift sweep runs from 0 to 70 C whatever the corner's own temperature, so it runs at one corner of
-each pairing. All rows pass (``SIGNOFF PASS crossings``).
+each pairing. At ff with wcs resistors, 0 C, the search at SEL 3 stopped with "Timestep too small", so
+that corner's figures cover the other four levels and the trim rows are pending (``SIGNOFF OPEN
+crossings``). The end-of-range check at ss with bcs resistors, 0 C, SEL 2 misjudged none of its 30
+mismatch samples, and none of them reached code 63. At ff with wcs resistors, 0 C, SEL 2, six of the 30
+stopped, and none of the other 24 reached code 0 or was misjudged.
 
 ``make crossings-blocks`` ran each block's shortest bench once at the same five corners, outside CI,
 with the sequencer of that time (one cycle a decision, DONE at 158 us in the OFF bench). Nothing failed.
@@ -477,8 +537,8 @@ Layout
 
 .. image:: plots/namret_core_layout.png
 
-The drawn core (bias, trim array and reference array) measures 13,832 um2 (115.7 um by 119.6 um), with zero
-DRC errors and an LVS match of 117 devices in ``signoff run signoff/namret_core.toml``. It is placed by
+The drawn core (bias, trim array and reference array) measures 14,304 um2, with zero DRC errors and an LVS
+match in ``signoff run signoff/namret_core.toml``. It is placed by
 ``layout/namret_core.tcl`` in Magic from the kit's device generators, with the sizes read from the
 schematic netlists. The PMOS mirror (two fingers each of M1, M2, M24 and M26, mirrored about one centre) is one
 common-centroid row with dummies at its ends. The layout script prints each device's centroid in that
@@ -488,7 +548,7 @@ units in a 1:4 centroid with dummies. The 63 trim units form one array with a du
 fixed rppd strips are cut like their neighbours, and R16's six strips run beside the trim array with a
 dummy at each end. Every port is labelled on metal in the top cell. ``scripts/kit_rules.py`` counts 0
 N+ areas outside a well further than 20 um from a substrate tie and 0 wide-line spacing violations. The
-bias core starts within 1.70 us of the later of ON and VDD at 3.0 V on the extracted netlist at
+bias core starts within 1.41 us of the later of ON and VDD at 3.0 V on the extracted netlist at
 every locked corner (``core_startup``).
 
 Curves
@@ -599,10 +659,17 @@ drives ON low, and counts the outputs that are still X or Z.
 Simulation cost
 ---------------
 
-The CI run of this release (``bash .ci/run`` on a clean clone, 8 cores, the three configurations side
-by side) took 26.7 minutes and 128 CPU-minutes (the time command's user figure). The longest single
-simulation is ``cal_ramp`` with the 1 ms ramp at the slow corner, about 20 minutes. One ``cal`` run takes
-about 1 to 2 CPU-minutes, one ``trim_mc`` sample about 8 s, and one ``drift`` run about 40 s.
+``bash .ci/run`` on a clean clone of this release, with an empty HOME and 8 cores, the three
+configurations side by side, took 24.7 minutes and 154 CPU-minutes (the time command's user figure). The
+longest single simulation is ``cal_ramp`` with the 1 ms ramp at the slow corner, about 7 minutes at
+reltol=1e-3. The trim search rig runs with KLU, which factors its matrix about four times faster than
+the default solver, and one search takes about 5 to 7 CPU-seconds.
 
-The plots are drawn by ``scripts/plots.py`` from the run folders of the same CI run, and the layout plot
-by ``make layout-plot``.
+The search rig still stops about one run in a hundred with "Timestep too small", at the first point of
+an edge or within a decision, and a stopped run prints nothing, so its row is not measured. In this run
+that happened at tt, SEL 1, mismatch sample 10 (``vref_trim_mc``), at fast, SEL 3 in ``shared_line``, at
+ff with wcs resistors, 0 C, SEL 3 and in 6 of 30 samples at SEL 2 (``signoff/crossings.toml``). Those
+rows are pending. The attempts so far are in the design failures.
+
+The plots are drawn by ``scripts/plots.py`` from the release's CI run and were not redrawn for this one,
+and the layout plot by ``make layout-plot`` from the release's core.
