@@ -4,7 +4,7 @@ Namret is a self-calibrating programmable voltage reference, built as a hard mac
 thick-oxide (sg13_hv) devices. One copy sits in each unit-cell master stage of a wafer-scale prototyping
 substrate and feeds the master-slave regulator of the die that lands on its pads. It gives 1.0, 1.5,
 1.8, 2.0 or 2.5 V from a 3.0 to 3.6 V supply over 0 to 70 C, and holds each level within ±3 % after
-calibrating itself at start-up against a shared 2.5 V reference, on about 2.4 uA.
+calibrating itself at start-up against a shared 2.5 V reference, on about 1.6 uA.
 
 ```
              VDD (3.0-3.6 V)                           VREF25 (shared 2.5 V, start-up only)
@@ -39,31 +39,38 @@ divider from VDD. The design, ports and results are in [doc/datasheet.rst](doc/d
 
 ## Results
 
-The CI run of this release (`bash .ci/run` on a clean clone, 26.7 minutes and 128 CPU-minutes on 8
-cores) ended `SIGNOFF PASS` for all three configurations: `namret`, `namret_core` and `crossings`. The
-whole circuit, with the logic co-simulated in ngspice, calibrates every level at the three locked
-corners (tt; ss, 3.0 V, 0 C; ff, 3.6 V, 70 C). Benches that hold the core simulate its C-extracted
-netlist, and the pin switch, comparators, dividers and level shifters stay schematic; the source column
-says which.
+`bash .ci/run` on a clean clone of this change (24.7 minutes and 154 CPU-minutes on 8 cores) ended
+`SIGNOFF PASS namret_core`, `SIGNOFF OPEN namret` and `SIGNOFF OPEN crossings`: every row that ran is
+met, and the open rows are those whose runs of the trim search rig stopped with "Timestep too small"
+(one run in about a hundred) or whose decision bench found no crossing at one point. They are listed in
+`signoff/pending`. The whole circuit, with the logic co-simulated in ngspice, calibrates every level at
+the three locked corners (tt; ss, 3.0 V, 0 C; ff, 3.6 V, 70 C). Benches that hold the core simulate its
+C-extracted netlist, and the pin switch, comparators, divider, supply sense and level shifters stay
+schematic, with the wiring between blocks estimated.
 
-| Figure | Limit | Worst result | Source | Run |
-|---|---|---|---|---|
-| Error after calibration, every level and corner | ±3 % | -0.18 to +0.77 % | extracted core, other blocks schematic | `namret`, `cal` |
-| Supply at 3.0 V to calibrated VREF | 100 us | 66.3 us | extracted core, other blocks schematic | `namret`, `cal` |
-| VDD current after DONE, tt | 3 uA | 2.48 uA | extracted core, other blocks schematic | `namret`, `cal` |
-| Error after trim over mismatch, mean and 3 sigma, tt | ±4 % | +1.82 % | extracted core, other blocks schematic | `namret`, `trim_mc` |
-| Drift 0 to 70 C, 27 C calibration | ±8 % | +5.04 % | extracted core, other blocks schematic | `namret`, `drift` |
-| Line regulation 3.0 to 3.6 V | 3 %/V | 0.90 %/V | extracted core, other blocks schematic | `namret`, `line` |
-| OFF current, fast | 10 nA | 1.01 nA | extracted core, other blocks schematic | `namret`, `off` |
-| Bias core start-up | 20 us | 1.70 us | extracted core | `namret_core`, `startup` |
-| Model against the extracted core, 0 to 70 C | ±1 % | +0.37 % | model and extracted core | `namret`, `model` |
-| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL in Icarus | `namret`, `logic` |
-| Routed logic: violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 18.71 ns, 0.125 ns | OpenROAD flow | `namret`, `flow` |
-| Drawn core: DRC, LVS, area | 0, match | 0, match, 13,832 um2 | layout | `namret_core` |
-| Each level after trim at the five crossings | ±3 % | -0.17 to +0.60 % | extracted core, other blocks schematic | `crossings`, `trim_mc` |
+| Figure | Limit | Worst result | Run |
+|---|---|---|---|
+| Error after calibration, every level and corner | ±3 % | +0.02 to +0.66 % | `namret`, `cal` |
+| Supply at 3.0 V to calibrated VREF | 100 us | 66.7 us | `namret`, `cal` |
+| VDD current after DONE, tt | 3 uA | 1.67 uA | `namret`, `cal` |
+| VDD current after DONE, every corner (project row) | 3 uA | 2.67 uA | `namret`, `cal` |
+| Error after trim over mismatch, mean and 3 sigma, tt | ±4 % | not measured (pending) | `namret`, `trim_mc` |
+| Drift 0 to 70 C, 27 C calibration | ±8 % | +4.91 % | `namret`, `drift` |
+| Line regulation 3.0 to 3.6 V | 3 %/V | 1.55 %/V | `namret`, `line` |
+| OFF current, fast | 10 nA | 0.92 nA | `namret`, `off` |
+| Bias core start-up | 20 us | 1.41 us | `namret`, `startup` |
+| Without VREF25: DONE, FAIL, VREF pin | DONE low, FAIL high, pin low | 0.0002 % of VDDL, 100 %, 0.31 mV | `namret`, `no_ref` |
+| Error after a brown-out in the search | ±3 % | +0.35 % | `namret`, `brownout` |
+| Line current, unpowered or OFF copy | 10 nA | 386 pA | `namret`, `line_unpowered` |
+| Line current, calibrating copy | 40 nA | 17 pA (14 of 15 runs, pending) | `namret`, `shared_line` |
+| Divider buffer phase margin | ≥ 45 deg | 60.8 deg | `namret`, `rdiv_loop` |
+| Model against the extracted core, 0 to 70 C | ±1 % | -0.17 % | `namret`, `model` |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | `namret`, `logic` |
+| Routed logic: violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 18.38 ns, 0.126 ns | `namret`, `flow` |
+| Drawn core: DRC, LVS, area | 0, match | 0, match, 14,304 um2 | `namret_core` |
 
-The stretch rows are printed and gate nothing: drift within ±4 % is missed (+5.04 %), and the OFF
-current within 1 nA is missed by 0.01 nA. `signoff/pending` is empty.
+The stretch rows are printed and gate nothing: drift within ±4 % is missed (+4.91 %), and the OFF current
+within 1 nA is met (0.92 nA).
 
 ## Running it
 
@@ -76,7 +83,7 @@ make logic              # the sequencer's bench against a model of the analog si
 make test               # the measurement scripts' tests
 make flow               # the calibration logic through the kit's OpenROAD flow, with violations and slack
 make model-sweep        # the behavioural model over every trim code at tt, slow and fast (outside CI)
-make layout             # the drawn core's GDS from layout/namret_core.tcl, in build/layout
+make layout             # the drawn core's GDS from layout/namret_core.tcl, in build/layout (cal-tt and signoff build it too)
 make plots layout-plot  # the datasheet's curves from the last whole run, and the layout plot
 make crossings-blocks   # each block's shortest bench at the five crossings (outside CI)
 ```
