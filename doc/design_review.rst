@@ -289,8 +289,10 @@ later work.
      - The current after DONE reached 3.0 to 4.02 uA at fast and 4.10 uA at ff with wcs resistors,
        against 2.48 uA at tt.
      - minor
-     - A project row of 3 uA at every corner and level.
-     - ``idd_after_done`` in ``cal``.
+     - A project row of 3 uA at every corner and level. The bias branches now run at about 0.7 of
+       their current, with the stacks lengthened to keep the codes (three recorded attempts in the
+       design failures).
+     - ``idd_after_done`` in ``cal``: 2.67 uA at most (fast, SEL 2).
    * - 40
      - The wait for READY had no bound, so a core that never starts would hold the comparators on and the
        pin low for as long as ON is high.
@@ -345,7 +347,8 @@ later work.
    * - 52
      - ``idd_after_done`` read 2.98 to 4.02 uA at fast and would fail CI with nothing pending.
      - serious
-     - The row stays, and is pending with its best figure while it is missed (row 39).
+     - The bias branches were brought down to about 0.7 of their current (row 39 and the design
+       failures), and the row is met: 2.67 uA at most, at fast, SEL 2, in this change's CI run.
      - ``idd_after_done`` in ``cal``.
    * - 53
      - Every divider tap moves with the trim code, because the buffer's tail copies the core's current,
