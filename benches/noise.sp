@@ -32,7 +32,7 @@ Vl4 lv4 0 {l4}
 Xcore vdd 0 en enb tb0 tb1 tb2 tb3 tb4 tb5 lv0 lv1 lv2 lv3 lv4 pb ready vref_core namret_core
 Vencl enc 0 0
 Vench encb 0 {vdd}
-Xsw vref_core vref en enc encb vdd 0 vrefsw
+Xsw vref_core vref en encb vdd 0 vrefsw
 Xload 0 vref 0 0 sg13_hv_nmos w=20u l=2u ng=1
 
 .control

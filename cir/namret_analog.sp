@@ -22,7 +22,7 @@ Xls_chklo chklo chklo_h chklob_h vdd vddl vss lsup
 * core
 Xcore vdd vss en_h enb_h trimb_h0 trimb_h1 trimb_h2 trimb_h3 trimb_h4 trimb_h5
 + lvl_h0 lvl_h1 lvl_h2 lvl_h3 lvl_h4 pb ready_h vref_core namret_core
-Xsw vref_core vref en_h enc_h encb_h vdd vss vrefsw
+Xsw vref_core vref en_h encb_h vdd vss vrefsw
 
 * calibration-only blocks
 Xdiv vref25 tap enc_h encb_h chkhi_h chkhib_h chklo_h chklob_h pb

@@ -1,5 +1,5 @@
 * vrefsw: VREF pin switch, closed only while EN is high and ENC low, the pin held low otherwise
-.subckt vrefsw vrefi vref en enc encb vdd vss
+.subckt vrefsw vrefi vref en encb vdd vss
 
 * OPEN = NAND(EN, ENCB). When ON falls in the search, EN falls at once while ENCB rises slowly from its
 * shifter, so OPEN stays high throughout and the switch never passes the core's VREF node, which still
