@@ -25,9 +25,6 @@ Vlevel nlevel 0 {level}
 Vrawcode nraw 0 {rawcode}
 
 * logic-side inputs through kit buffers
-* The .control moves each stepped source with a 1 ns PWL edge from the time that the transient has
-* reached. An alter of a DC value gives ngspice no breakpoint, and steps made that way stopped about one
-* mismatch draw in sixty with "Timestep too small".
 Ven en_src 0 pwl(0 0 10u 0 10.1u {vddl})
 .param enc_again=1
 Venc srcenc 0 pwl(0 0 30.5u 0 30.51u {vddl} 70.5u {vddl} 70.51u 0 {enc_again} 0 {enc_again + 10n} {vddl})
