@@ -66,7 +66,7 @@ Shared reference line
 
 VREF25 reaches only two gates in each copy: the divider's buffer and the supply comparator. The divider
 string hangs on the buffer's output and is powered from VDD, so a calibrating copy draws only gate and
-leakage current from the line, at most 17 pA (``line_load_calibrating``). A copy in OFF draws 0.3 to
+leakage current from the line, at most 17 pA (``line_load_calibrating`` in this release's CI run). A copy in OFF draws 0.3 to
 0.6 pA once its VDD is up, and at most 386 pA at tt while its VDD passes through 0 to 3.6 V
 (``line_load_unpowered``, 0.2 V steps, VDDL at 0 or 1.2 V). No junction from VREF25 conducts at any VDD.
 
