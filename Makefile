@@ -64,8 +64,16 @@ signoff: $(COSIM_LIB) $(MODEL_OSDI) $(PYTHON) $(CORE_GDS)
 flow:
 	python3 flow/run_flow.py
 
-# Drawn core: Magic writes the GDS, then the resistors get the layers that Magic leaves out
-layout: $(CORE_GDS)
+# Drawn core and blocks: Magic writes the GDS, then the resistors get the layers that Magic leaves out
+BLOCKS    := vrefsw cmp rdiv vdd_sense lsup lsdn
+BLOCK_GDS := $(BLOCKS:%=$(BUILD)/layout/%.gds)
+
+layout: $(CORE_GDS) $(BLOCK_GDS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/netlist.tcl layout/resistor_layers.py cir/%.sp
+	rm -f $(BUILD)/layout/$*_magic.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+	$(KLAYOUT_PY) layout/resistor_layers.py $(BUILD)/layout/$*_magic.gds $@
 
 $(CORE_GDS): layout/namret_core.tcl layout/rtrim.tcl layout/netlist.tcl layout/resistor_layers.py \
 	  cir/namret_core.sp cir/bmref.sp cir/refarray.sp cir/rtrim.sp
