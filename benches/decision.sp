@@ -1,8 +1,8 @@
 Namret comparator decision time on a one-code step at the calibrated code, analog side
 .include search.inc
 
-* ENC on again at 80.5 us, after the search's reading of VREF, on the rig's own PWL
-.param enc_again=80.5u
+* ENC on again at 105.5 us, after the search's reading of VREF, on the rig's own PWL
+.param enc_again=105.5u
 .control
 
 * comparators on again at the calibrated code

@@ -2,9 +2,10 @@
 .include ../cir/namret_analog.sp
 .include ../cir/namret_core.sp
 
-* ENC rises at 30.5 us and falls at 70.5 us on a PWL of its own, since each of its edges switches the
+* ENC rises at 30.5 us and falls at 95.5 us on a PWL of its own, since each of its edges switches the
 * comparators and the divider at once. The other logic inputs move on PWL edges that the .control sets
-* 513.7 ns after the time the transient has reached and makes 10.3 ns long. Steps made by altering DC
+* off the round times at which the search stops, 10.3 ns long. As in the sequencer, a trim bit moves on a
+* rising clock edge and CMP is read 6 us later, at the next falling edge but one, 8 us a bit. Steps made by altering DC
 * values, an altered ENC and edges at round offsets stopped about one mismatch draw in a hundred with
 * "Timestep too small", whatever the method and tolerance. 10 aF on every node took through draws that
 * still stopped, and KLU factors this circuit about four times faster than the default solver.
@@ -27,7 +28,7 @@ Vrawcode nraw 0 {rawcode}
 * logic-side inputs through kit buffers
 Ven en_src 0 pwl(0 0 10u 0 10.1u {vddl})
 .param enc_again=1
-Venc srcenc 0 pwl(0 0 30.5u 0 30.51u {vddl} 70.5u {vddl} 70.51u 0 {enc_again} 0 {enc_again + 10n} {vddl})
+Venc srcenc 0 pwl(0 0 30.5u 0 30.51u {vddl} 95.5u {vddl} 95.51u 0 {enc_again} 0 {enc_again + 10n} {vddl})
 Vt0 tsrc0 0 pwl(0 0 1 0)
 Vt1 tsrc1 0 pwl(0 0 1 0)
 Vt2 tsrc2 0 pwl(0 0 1 0)
@@ -107,7 +108,7 @@ end
 meas tran vref_raw avg v(vref) from=26u to=30u
 let vref_raw_pct = 100*(vref_raw/level - 1)
 
-* search: ENC, two cycles of settling, then one 4 us cycle a bit from the MSB
+* search: ENC and code 32, then a bit from the MSB every 8 us
 let code = 32
 let tnow = time[length(time) - 1] + 513.7n
 let tedge = tnow + 10.3n
@@ -135,8 +136,9 @@ if $?line_copies
   alter isink dc = $&sink
 end
 
+let next = 42u
 foreach b 5 4 3 2 1 0
-  let now = now + 4u
+  let now = next
   delete all
   stop when time > $&now
   resume
@@ -150,8 +152,9 @@ foreach b 5 4 3 2 1 0
   if $b gt 0
     let code = code + 2^($b - 1)
   end
-  let tnow = time[last] + 513.7n
+  let tnow = time[last] + 2013.7n
   let tedge = tnow + 10.3n
+  let next = tnow + 6u
   foreach k 5 4 3 2 1 0
     let weight = 2^$k
     let drive = vl*(floor(code/weight) - 2*floor(code/(2*weight)))
@@ -161,9 +164,9 @@ foreach b 5 4 3 2 1 0
 end
 let tap_ratio_pct = 100*(v(xdut.tap)[last]/v(vref25)[last]/(level/2.5) - 1)
 
-* end of range: one more decision against a tap 3 % further out
+* end of range: one more decision against a tap 3 % further out, a clock cycle after the last code
 let failed = 0
-let tnow = time[length(time) - 1] + 513.7n
+let tnow = time[length(time) - 1] + 6013.7n
 let tedge = tnow + 10.3n
 let zero = 0
 if code eq 63
@@ -174,7 +177,7 @@ if code eq 0
 end
 
 * The end check's decision slot is kept whatever the code, because ENC falls at a fixed time
-let now = now + 8u
+let now = tnow + 6u
 delete all
 stop when time > $&now
 resume
@@ -189,7 +192,7 @@ if code eq 0 and v(cmp)[last] lt vl/2
   let failed = 1
 end
 
-* comparators and divider off at 70.5 us, the checks 2 us later, calibrated VREF
+* comparators and divider off at 95.5 us, the checks 2 us later, calibrated VREF
 let tnow = time[length(time) - 1] + 2513.7n
 let tedge = tnow + 10.3n
 if code eq 63
