@@ -18,8 +18,14 @@ XM1   o1   inp  tail vss  sg13_hv_nmos w=20u l=2u ng=2    $ area 40 um2 for 1.1 
 XM2   d1   inn  tail vss  sg13_hv_nmos w=20u l=2u ng=2    $ matched to XM1
 
 * mirror load
-XM3   d1   d1   vdd  vdd  sg13_hv_pmos w=10u l=10u ng=1   $ area 100 um2, low gm keeps its offset share small
-XM4   o1   d1   vdd  vdd  sg13_hv_pmos w=10u l=10u ng=1   $ matched to XM3
+XM3   d1   d1   vdd  vdd  sg13_hv_pmos w=10u l=10u ng=2   $ area 100 um2, low gm keeps its offset share small, two fingers for ABBA
+XM4   o1   d1   vdd  vdd  sg13_hv_pmos w=10u l=10u ng=2   $ matched to XM3
+
+* dummies at the ends of the pair and of the load, on d1 to keep o1 light
+XMD1  d1   vss  d1   vss  sg13_hv_nmos w=10u l=0.5u ng=1
+XMD2  d1   vss  d1   vss  sg13_hv_nmos w=10u l=0.5u ng=1
+XMD3  d1   vdd  d1   vdd  sg13_hv_pmos w=5u l=0.5u ng=1
+XMD4  d1   vdd  d1   vdd  sg13_hv_pmos w=5u l=0.5u ng=1
 
 * second stage
 XM5   out  o1   vdd  vdd  sg13_hv_pmos w=2u l=2u ng=1     $ W/L of XM4 so it trips near balance, small gate keeps o1 fast
@@ -28,12 +34,5 @@ XM6   out  nb   vss  vss  sg13_hv_nmos w=2u l=4u ng=1     $ one mirror unit, hal
 * disable clamps
 XMPU  o1   enc  vdd  vdd  sg13_hv_pmos w=1u l=0.5u ng=1   $ pulls the second-stage gate to VDD, else XM5 draws tens of uA
 XMPD  out  encb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1   $ holds the output low
-
-* wire load estimates
-C1 nb   vss 2f
-C2 tail vss 2f
-C3 o1   vss 3f
-C4 d1   vss 2f
-C5 out  vss 3f
 
 .ends cmp

@@ -8,6 +8,4 @@ XM2 mid in vss vss sg13_hv_nmos w=0.5u l=1u ng=1      $ weak and long, lifts the
 * restores polarity and edge for the logic
 X1 out mid vddl vss sg13g2_inv_1
 
-* wire loads
-C1 mid vss 2f
 .ends lsdn

@@ -19,8 +19,4 @@ XM4 out outb vdd vdd sg13_hv_pmos w=0.5u l=3u ng=1    $ matches XM3
 XM6 vdd outb vdd vdd sg13_hv_pmos w=4u l=4u ng=1      $ 16 um2 of gate, lifts OUTB even with twice the 20 fF load
 XM5 out outb vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ minimum length, a firm pull once OUTB passes Vth
 
-* wire loads
-C1 inb vss 2f
-C2 out vss 2f
-C3 outb vss 2f
 .ends lsup

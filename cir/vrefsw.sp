@@ -18,10 +18,4 @@ XM2 vrefi open vref vdd sg13_hv_pmos w=2u l=0.5u ng=1    $ passes the high level
 * pin held low while the switch is open, so that a master stage sees no start-up kick or trial step
 XM3 vref open vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 
-* wire loads
-C1 vrefi vss 3f
-C2 vref vss 5f
-C3 open vss 2f
-C4 close vss 2f
-C5 mid vss 1f
 .ends vrefsw
