@@ -8,6 +8,6 @@ write_block cmp {
     load cmp
     draw_rows cmp $root/cir/cmp.sp {
         {{xmd3 xm3 xm4 xm4 xm3 xmd4} {xmpc} {xmpe} {xm5} {xmpu}}
-        {{xmd1 xm2 xm1 xm1 xm2 xmd2} {xmt1 xmt2} {xmts} {xmnd xm6} {xmnk xmpd}}
+        {{xmd1 xm2 xm1 xm1 xm2 xm2 xm1 xm1 xm2 xmd2} {xmts xmt1 xmt2} {xmnd xm6} {xmnk xmpd}}
     }
 }

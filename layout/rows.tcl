@@ -12,7 +12,12 @@ proc finger_cell {model w l nf} {
     set key "$model $w $l $nf"
     if {![info exists finger_cells($key)]} {
         set parent [cellname list self]
-        set name [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf m 1 topc 1 botc 0 guard 0 conn_gates 0]
+        set generated [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf m 1 topc 1 botc 0 guard 0 conn_gates 0]
+
+        # The generator's short hashed names can collide, and it then hands back the older cell.
+        # Renaming each cell after its sizes keeps the next one apart.
+        set name [string map {. p} [format "%s_w%g_l%g_nf%d" $model $w $l $nf]]
+        cellname rename $generated $name
         load $name
         select top cell
         set bbox [box values]
@@ -232,7 +237,7 @@ proc draw_rows {cell schematic rows {spines {}} {others {}}} {
     foreach key [array names reach] {
         lappend tracks_of([lindex [split $key ,] 2]) $key
     }
-    set spine_x [expr {$right + $well_margin + 1.0}]
+    set spine_x [expr {$right + $track_pitch}]
     set spine_of [dict create]
     foreach net [lsort -dictionary [array names tracks_of]] {
         if {[llength $tracks_of($net)] > 1 || $net in $spines} {
