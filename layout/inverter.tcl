@@ -1,6 +1,6 @@
 # The kit's sg13g2_inv_1 right of a block's spines, its pins joined to them in Metal5
 
-set inverter_clearance 2.5
+set inverter_clearance 0.8
 
 # Net of each pin: {a NET y NET vdd NET vss NET}. A net with a spine is joined to it, any
 # other is labelled at the pin as a port. Metal5 crosses the Metal3 tracks and Metal4 spines.

@@ -3,7 +3,7 @@
 set track_pitch 0.6
 set cell_gap 0.6
 set tap_gap 0.4
-set well_margin 1.0
+set well_margin 0.65
 
 # Generated cell of nf abutted fingers, gates contacted on top, with the first diffusion's
 # and the first gate's contact points and the finger pitch
@@ -138,6 +138,7 @@ proc draw_rows {cell schematic rows {spines {}} {others {}}} {
     set stubs {}
     set well_top ""
     set well_bottom ""
+    set well_right 0.0
     for {set index 0} {$index <= $count} {incr index} {
         set y [expr {$y - $wire}]
         foreach half {upper lower} {
@@ -214,7 +215,7 @@ proc draw_rows {cell schematic rows {spines {}} {others {}}} {
                 set well_top [expr {$origin_y + $top + $well_margin}]
             }
             set well_bottom [expr {$tap_y - $wire / 2.0 - $well_margin}]
-            set well_right [expr {max([info exists well_right] ? $well_right : 0, $x)}]
+            set well_right [expr {max($well_right, $x)}]
         }
         set y [expr {$tap_y - $wire / 2.0}]
     }
