@@ -15,8 +15,8 @@ proc finger_cell {model w l nf} {
         set generated [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf m 1 topc 1 botc 0 guard 0 conn_gates 0]
 
         # The generator's short hashed names can collide, and it then hands back the older cell.
-        # Renaming each cell after its sizes keeps the next one apart.
-        set name [string map {. p} [format "%s_w%g_l%g_nf%d" $model $w $l $nf]]
+        # Renaming each cell after its block and sizes keeps the next one apart, here and in the macro.
+        set name [string map {. p} [format "%s_%s_w%g_l%g_nf%d" $parent $model $w $l $nf]]
         cellname rename $generated $name
         load $name
         select top cell
