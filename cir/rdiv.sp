@@ -4,34 +4,34 @@
 + lvlb0 lvlb1 lvlb2 lvlb3 lvlb4 vdd vss
 
 * string, node sK sits K units above VSS
-XRtop top s25 vss rhigh w=1u l=142.64u b=0  $ up to 25.7132 units
-XRs25 s25 fnorm vss rhigh w=1u l=21.5u b=0  $ up to 25.0000 units
-XRfnorm fnorm fhi vss rhigh w=1u l=166.97u b=0  $ up to 24.8925 units
-XRfhi fhi s24 vss rhigh w=1u l=11.53u b=0  $ up to 24.0577 units
-XR24 s24 s23 vss rhigh w=1u l=200u b=0  $ 1 um wide for matching, 200 um sets the string current
-XR23 s23 s22 vss rhigh w=1u l=200u b=0
-XR22 s22 s21 vss rhigh w=1u l=200u b=0
-XR21 s21 s20 vss rhigh w=1u l=200u b=0
-XR20 s20 s19 vss rhigh w=1u l=200u b=0
-XR19 s19 s18 vss rhigh w=1u l=200u b=0
-XR18 s18 s17 vss rhigh w=1u l=200u b=0
-XR17 s17 s16 vss rhigh w=1u l=200u b=0
-XR16 s16 s15 vss rhigh w=1u l=200u b=0
-XR15 s15 s14 vss rhigh w=1u l=200u b=0
-XR14 s14 s13 vss rhigh w=1u l=200u b=0
-XR13 s13 s12 vss rhigh w=1u l=200u b=0
-XR12 s12 s11 vss rhigh w=1u l=200u b=0
-XR11 s11 s10 vss rhigh w=1u l=200u b=0
-XR10 s10 s9 vss rhigh w=1u l=200u b=0
-XR9 s9 s8 vss rhigh w=1u l=200u b=0
-XR8 s8 s7 vss rhigh w=1u l=200u b=0
-XR7 s7 s6 vss rhigh w=1u l=200u b=0
-XR6 s6 s5 vss rhigh w=1u l=200u b=0
-XR5 s5 s4 vss rhigh w=1u l=200u b=0
-XR4 s4 s3 vss rhigh w=1u l=200u b=0
-XR3 s3 s2 vss rhigh w=1u l=200u b=0
-XR2 s2 s1 vss rhigh w=1u l=200u b=0
-XR1 s1 vss vss rhigh w=1u l=200u b=0
+XRtop top s25 vss rhigh w=0.5u l=68.36u b=0  $ up to 25.7132 units
+XRs25 s25 fnorm vss rhigh w=0.5u l=10.3u b=0  $ up to 25.0000 units
+XRfnorm fnorm fhi vss rhigh w=0.5u l=80.02u b=0  $ up to 24.8925 units
+XRfhi fhi s24 vss rhigh w=0.5u l=5.53u b=0  $ up to 24.0577 units
+XR24 s24 s23 vss rhigh w=0.5u l=95.85u b=0  $ 272 kOhm as a 1 x 200 um unit in a quarter of the area, since the kit's mismatch depends on area alone
+XR23 s23 s22 vss rhigh w=0.5u l=95.85u b=0
+XR22 s22 s21 vss rhigh w=0.5u l=95.85u b=0
+XR21 s21 s20 vss rhigh w=0.5u l=95.85u b=0
+XR20 s20 s19 vss rhigh w=0.5u l=95.85u b=0
+XR19 s19 s18 vss rhigh w=0.5u l=95.85u b=0
+XR18 s18 s17 vss rhigh w=0.5u l=95.85u b=0
+XR17 s17 s16 vss rhigh w=0.5u l=95.85u b=0
+XR16 s16 s15 vss rhigh w=0.5u l=95.85u b=0
+XR15 s15 s14 vss rhigh w=0.5u l=95.85u b=0
+XR14 s14 s13 vss rhigh w=0.5u l=95.85u b=0
+XR13 s13 s12 vss rhigh w=0.5u l=95.85u b=0
+XR12 s12 s11 vss rhigh w=0.5u l=95.85u b=0
+XR11 s11 s10 vss rhigh w=0.5u l=95.85u b=0
+XR10 s10 s9 vss rhigh w=0.5u l=95.85u b=0
+XR9 s9 s8 vss rhigh w=0.5u l=95.85u b=0
+XR8 s8 s7 vss rhigh w=0.5u l=95.85u b=0
+XR7 s7 s6 vss rhigh w=0.5u l=95.85u b=0
+XR6 s6 s5 vss rhigh w=0.5u l=95.85u b=0
+XR5 s5 s4 vss rhigh w=0.5u l=95.85u b=0
+XR4 s4 s3 vss rhigh w=0.5u l=95.85u b=0
+XR3 s3 s2 vss rhigh w=0.5u l=95.85u b=0
+XR2 s2 s1 vss rhigh w=0.5u l=95.85u b=0
+XR1 s1 vss vss rhigh w=0.5u l=95.85u b=0
 
 * bias copy from the core
 XMBP1 pc   pb   vdd  vdd  sg13_hv_pmos w=4u l=4u ng=1     $ same size as the core diode, 0.5 uA at tt
@@ -80,23 +80,5 @@ XMS1  tap  lvl1  s15  vss  sg13_hv_nmos w=2u l=0.5u ng=1  $ 1.5 V of gate drive 
 XMS2  tap  lvlb2 s18  vdd  sg13_hv_pmos w=2u l=0.5u ng=1  $ lowest PMOS tap, twice as wide
 XMS3  tap  lvlb3 s20  vdd  sg13_hv_pmos w=1u l=0.5u ng=1
 XMS4  tap  lvlb4 s25  vdd  sg13_hv_pmos w=1u l=0.5u ng=1
-
-* wire load estimates
-C1 tap  vss 5f
-C2 top  vss 5f
-C3 fb   vss 3f
-C4 fn   vss 1f
-C5 d1   vss 3f
-C6 tail vss 3f
-C7 nb   vss 2f
-C8 pc   vss 1f
-C9 ts   vss 1f
-C10 s10 vss 2f
-C11 s15 vss 2f
-C12 s18 vss 2f
-C13 s20 vss 2f
-C14 s25 vss 2f
-C15 fhi vss 2f
-C16 fnorm vss 2f
 
 .ends rdiv

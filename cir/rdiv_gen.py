@@ -2,7 +2,8 @@
 """Writes cir/rdiv.sp, the buffered rhigh divider with its tap and feedback muxes."""
 from pathlib import Path
 
-UNIT_L = 200.0
+UNIT_W = 0.5
+UNIT_L = 95.85
 TAIL_UNITS = 8
 
 # The OTA sources the string current through its input imbalance, so its feedback input sits below
@@ -24,7 +25,7 @@ NODES = [
 def strip(name, top, bottom, units, note=""):
     length = f"{UNIT_L * units:.2f}".rstrip("0").rstrip(".")
     note = f"  $ {note}" if note else ""
-    return f"{name} {top} {bottom} vss rhigh w=1u l={length}u b=0{note}"
+    return f"{name} {top} {bottom} vss rhigh w={UNIT_W:g}u l={length}u b=0{note}"
 
 
 def string_lines():
@@ -36,7 +37,7 @@ def string_lines():
     for k in range(24):
         note = ""
         if k == 0:
-            note = f"1 um wide for matching, {UNIT_L:g} um sets the string current"
+            note = "272 kOhm as a 1 x 200 um unit in a quarter of the area, since the kit's mismatch depends on area alone"
         lines.append(strip(f"XR{24 - k}", nodes[k], nodes[k + 1], 1.0, note))
     return lines
 
@@ -82,24 +83,6 @@ XMS1  tap  lvl1  s15  vss  sg13_hv_nmos w=2u l=0.5u ng=1  $ 1.5 V of gate drive 
 XMS2  tap  lvlb2 s18  vdd  sg13_hv_pmos w=2u l=0.5u ng=1  $ lowest PMOS tap, twice as wide
 XMS3  tap  lvlb3 s20  vdd  sg13_hv_pmos w=1u l=0.5u ng=1
 XMS4  tap  lvlb4 s25  vdd  sg13_hv_pmos w=1u l=0.5u ng=1
-
-* wire load estimates
-C1 tap  vss 5f
-C2 top  vss 5f
-C3 fb   vss 3f
-C4 fn   vss 1f
-C5 d1   vss 3f
-C6 tail vss 3f
-C7 nb   vss 2f
-C8 pc   vss 1f
-C9 ts   vss 1f
-C10 s10 vss 2f
-C11 s15 vss 2f
-C12 s18 vss 2f
-C13 s20 vss 2f
-C14 s25 vss 2f
-C15 fhi vss 2f
-C16 fnorm vss 2f
 """
 
 

@@ -58,6 +58,15 @@ def mend(layout):
             n_select = closed(implant + p_select, round(IMPLANT_MERGE / dbu))
             cell.shapes(layers[NSD]).insert(n_select)
         mended[cell.name] = kind
+
+    # Resistors placed as separate cells side by side leave EXTBlock gaps under EXT.b between them
+    for top in layout.top_cells():
+        flat = db.Region(top.begin_shapes_rec(layers[EXT_BLOCK]))
+        if flat.is_empty():
+            continue
+        flat.merge()
+        bridges = closed(flat, round(EXT_BLOCK_MERGE / dbu)) - flat
+        top.shapes(layers[EXT_BLOCK]).insert(bridges)
     return mended
 
 
