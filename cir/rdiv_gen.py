@@ -3,7 +3,7 @@
 from pathlib import Path
 
 UNIT_W = 0.5
-UNIT_L = 95.85
+UNIT_L = 91.3
 TAIL_UNITS = 8
 
 # The OTA sources the string current through its input imbalance, so its feedback input sits below
@@ -37,7 +37,7 @@ def string_lines():
     for k in range(24):
         note = ""
         if k == 0:
-            note = "272 kOhm as a 1 x 200 um unit in a quarter of the area, since the kit's mismatch depends on area alone"
+            note = "the 296 kOhm of a 1 x 200 um unit (0.08 um of width is lost) in a quarter of the area, since the kit's mismatch depends on area alone"
         lines.append(strip(f"XR{24 - k}", nodes[k], nodes[k + 1], 1.0, note))
     return lines
 
