@@ -307,7 +307,7 @@ proc draw_rdiv {} {
         }
     }
     foreach net [lsort [array names seen]] {
-        if {[llength $seen($net)] > 1 || $net in [subckt_ports $netlist rdiv]} {
+        if {[llength $seen($net)] > 1} {
             lappend spine_nets $net
         }
     }
@@ -437,6 +437,10 @@ proc draw_rdiv {} {
             lappend spine_y($net) $level
         }
         rect m3 $x0 [expr {$level - $wire / 2.0}] $x1 [expr {$level + $wire / 2.0}]
+        if {![info exists spine($net)] && $net in [subckt_ports $netlist rdiv]} {
+            pin_label $net metal3 [lindex $xs end] $level
+            set labelled($net) 1
+        }
     }
 
     # lead capacitor over the string: bottom plate to fb in Metal5, top plate to top in TopMetal1
@@ -476,7 +480,7 @@ proc draw_rdiv {} {
     # ports the divider leaves unconnected, on their own pads
     set x $spine_x
     foreach net [subckt_ports $netlist rdiv] {
-        if {![info exists spine($net)]} {
+        if {![info exists spine($net)] && ![info exists labelled($net)]} {
             rect m4 [expr {$x - 0.2}] [expr {$y_pin - 0.5}] [expr {$x + 0.2}] [expr {$y_pin - 0.1}]
             pin_label $net metal4 $x [expr {$y_pin - $wire / 2.0}]
             set x [expr {$x + $track_pitch}]
