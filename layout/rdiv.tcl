@@ -52,14 +52,12 @@ proc item_cell {item pads} {
     set model [dict get $first model]
     set finger [expr {[dict get $first w] / [dict get $first ng]}]
     set length [dict get $first l]
-    set fingers 0
     foreach name $names {
         set device [dict get $devices $name]
         if {[dict get $device model] ne $model || [dict get $device l] != $length
             || abs([dict get $device w] / [dict get $device ng] - $finger) > 1e-6} {
             error "rdiv: [lindex $names 0] and $name can't share a cell"
         }
-        incr fingers [dict get $device ng]
     }
     set count [llength $gates]
     set top [expr {$pads ne "bottom"}]
