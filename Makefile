@@ -12,6 +12,8 @@ CTRL      := rtl/namret_ctrl.sv
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
 CORE_GDS   := $(BUILD)/layout/namret_core.gds
+BLOCKS     := vrefsw cmp rdiv vdd_sense lsup lsdn
+BLOCK_GDS  := $(BLOCKS:%=$(BUILD)/layout/%.gds)
 CORE_MAGIC := $(BUILD)/layout/namret_core_magic.gds
 
 .PHONY: all test logic cal-tt signoff clean layout layout-plot plots crossings-blocks flow model model-sweep
@@ -54,10 +56,10 @@ logic:
 	python3 scripts/logic_bench.py --work $(BUILD)/logic
 
 # every level calibrating at the typical corner, whole circuit
-cal-tt: $(COSIM_LIB) $(PYTHON) $(CORE_GDS)
+cal-tt: $(COSIM_LIB) $(PYTHON) $(CORE_GDS) $(BLOCK_GDS)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/namret.toml cal --corner tt
 
-signoff: $(COSIM_LIB) $(MODEL_OSDI) $(PYTHON) $(CORE_GDS)
+signoff: $(COSIM_LIB) $(MODEL_OSDI) $(PYTHON) $(CORE_GDS) $(BLOCK_GDS)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/namret.toml
 
 # Sequencer through the kit's OpenROAD flow in build/flow, with its violations and slack
@@ -65,9 +67,6 @@ flow:
 	python3 flow/run_flow.py
 
 # Drawn core and blocks: Magic writes the GDS, then the resistors get the layers that Magic leaves out
-BLOCKS    := vrefsw cmp rdiv vdd_sense lsup lsdn
-BLOCK_GDS := $(BLOCKS:%=$(BUILD)/layout/%.gds)
-
 layout: $(CORE_GDS) $(BLOCK_GDS)
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/netlist.tcl layout/rows.tcl layout/inverter.tcl layout/resistor_layers.py cir/%.sp
@@ -94,7 +93,7 @@ doc/plots/namret_core_layout.png: $(CORE_GDS) layout/plot.py
 MODEL_CORNERS := tt slow fast
 MODEL_FITS    := $(foreach corner,$(MODEL_CORNERS),$(BUILD)/model/fit/$(corner).json)
 
-$(BUILD)/model/fit/%.json: $(MODEL_OSDI) $(PYTHON) $(CORE_GDS) scripts/model_fit.py scripts/ref_model.py scripts/core_runs.py
+$(BUILD)/model/fit/%.json: $(MODEL_OSDI) $(PYTHON) $(CORE_GDS) $(BLOCK_GDS) scripts/model_fit.py scripts/ref_model.py scripts/core_runs.py
 	rm -f $@
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/namret.toml model --corner $* \
 	  --out $(BUILD)/model/signoff-$* || echo "model bench at $*: signoff sim exited $$?"
@@ -107,7 +106,7 @@ model-sweep: $(MODEL_FITS) $(MODEL_OSDI) $(PYTHON)
 # too, and the printed rows are gathered in build/crossings/summary.txt.
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_bcs_low_supply
 
-crossings-blocks: $(COSIM_LIB) $(PYTHON) $(CORE_GDS)
+crossings-blocks: $(COSIM_LIB) $(PYTHON) $(CORE_GDS) $(BLOCK_GDS)
 	rm -rf $(BUILD)/crossings
 	mkdir -p $(BUILD)/crossings
 	for corner in $(CROSSINGS); do \
