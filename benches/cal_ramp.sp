@@ -8,7 +8,7 @@ Namret calibration on a slow and on a stalled supply ramp, whole circuit
 .param max_step={ramp_case == 1 ? 1u : 200n}
 * reltol=1e-3 as in cal. The 1 ms ramp at slow then takes 7 minutes against about 20 at 1e-4, and still
 * reads +0.22 % and a t_ready of 22.7 us.
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 Vdd vdd 0 pwl(0 0 {t_stall} 2.4 {t_stall + stall} 2.4 {t_up} {vdd})
 .include cal_rig.inc
 .include cal_run.inc

@@ -8,6 +8,12 @@ set search_temp=27
 
 * fresh power-ups at the frozen code, comparators off, first at the corner's own temperature
 set code = "$&code"
+alter vmode dc = 1
+foreach k 5 4 3 2 1 0
+  let weight = 2^$k
+  let bit = floor(code/weight) - 2*floor(code/(2*weight))
+  alter vfix$k pwl = [ 0 $&bit 1 $&bit ]
+end
 option temp=$corner_temp
 tran 50n 25u 0 200n
 meas tran vref_corner avg v(vref) from=20u to=25u

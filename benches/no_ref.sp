@@ -1,6 +1,6 @@
 Namret calibration without the shared reference, whole circuit
 .param ramp=10u release=1n stop_time=110u max_step=200n
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .csparam ramp={ramp}
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 .include cal_rig.inc

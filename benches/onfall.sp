@@ -1,6 +1,6 @@
 Namret with ON falling in the middle of the search and rising again, whole circuit
 .param ramp=10u release=150u stop_time=170u max_step=200n
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .csparam on_fall={on_fall}
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 .include cal_rig.inc
