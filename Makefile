@@ -75,7 +75,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/netlist.tcl layout/re
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	$(KLAYOUT_PY) layout/resistor_layers.py $(BUILD)/layout/$*_magic.gds $@
 
-$(CORE_GDS): layout/namret_core.tcl layout/rtrim.tcl layout/netlist.tcl layout/resistor_layers.py \
+$(CORE_GDS): layout/namret_core.tcl layout/draw.tcl layout/netlist.tcl layout/resistor_layers.py \
 	  cir/namret_core.sp cir/bmref.sp cir/refarray.sp cir/rtrim.sp
 	rm -f $(CORE_MAGIC) $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/namret_core.tcl </dev/null

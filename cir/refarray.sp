@@ -14,12 +14,12 @@ XM9 s0 lvl0 vss vss sg13_hv_nmos w=2u l=0.5u ng=1     $ select, drop trimmed out
 * this level's drift.
 XM16 vref vref n1 vss sg13_hv_nmos w=1u l=2.855u ng=1  $ saturated, L and R16 put VREF mid-step at tt, slow and fast, where CMP decides fastest
 XM17 n1 vref r1 vss sg13_hv_nmos w=1u l=2.855u ng=1    $ triode, same gate
-XR16A r1 r1b vss rhigh w=1u l=85.7u b=0                $ 514 um in six strips beside the trim units
-XR16B r1b r1c vss rhigh w=1u l=85.7u b=0
-XR16C r1c r1d vss rhigh w=1u l=85.7u b=0
-XR16D r1d r1e vss rhigh w=1u l=85.7u b=0
-XR16E r1e r1f vss rhigh w=1u l=85.7u b=0
-XR16F r1f s1 vss rhigh w=1u l=85.7u b=0
+XR16A r1 r1b vss rhigh w=0.5u l=39.075u b=0           $ six minimum-width strips, each matched to a 1 by 85.7 um strip with its heads
+XR16B r1b r1c vss rhigh w=0.5u l=39.075u b=0
+XR16C r1c r1d vss rhigh w=0.5u l=39.075u b=0
+XR16D r1d r1e vss rhigh w=0.5u l=39.075u b=0
+XR16E r1e r1f vss rhigh w=0.5u l=39.075u b=0
+XR16F r1f s1 vss rhigh w=0.5u l=39.075u b=0
 XM10 s1 lvl1 vss vss sg13_hv_nmos w=2u l=0.5u ng=1     $ select, as XM9
 
 * 1.8 V: two stacked

@@ -2,10 +2,10 @@
 .subckt rtrim ra vss trimb0 trimb1 trimb2 trimb3 trimb4 trimb5
 
 * fixed part
-XR0_0 ra r1 vss rppd w=1u l=100u b=0  $ rppd at +170 ppm/K, narrows the corner spread and the current's TC
-XR0_1 r1 r2 vss rppd w=1u l=100u b=0
-XR0_2 r2 r3 vss rppd w=1u l=100u b=0
-XR0_3 r3 t6 vss rppd w=1u l=100u b=0
+XR0_0 ra r1 vss rppd w=0.5u l=50.455u b=0  $ rppd at +170 ppm/K, narrows the corner spread and the current's TC
+XR0_1 r1 r2 vss rppd w=0.5u l=50.455u b=0  $ minimum width, length matched to the 1 um strip with its heads
+XR0_2 r2 r3 vss rppd w=0.5u l=50.455u b=0
+XR0_3 r3 t6 vss rppd w=0.5u l=50.455u b=0
 
 * bit 5: 32 units
 XRU5_0 t6 u5_1 vss rhigh w=1u l=2.6u b=0

@@ -4,10 +4,10 @@ from pathlib import Path
 
 # fixed part, from RA down: (type, width, length, comment)
 FIXED = [
-    ("rppd", "1u", "100u", "rppd at +170 ppm/K, narrows the corner spread and the current's TC"),
-    ("rppd", "1u", "100u", ""),
-    ("rppd", "1u", "100u", ""),
-    ("rppd", "1u", "100u", ""),
+    ("rppd", "0.5u", "50.455u", "rppd at +170 ppm/K, narrows the corner spread and the current's TC"),
+    ("rppd", "0.5u", "50.455u", "minimum width, length matched to the 1 um strip with its heads"),
+    ("rppd", "0.5u", "50.455u", ""),
+    ("rppd", "0.5u", "50.455u", ""),
 ]
 UNIT_L = "2.6u"
 UNIT_NOTE = "unit R_u near 3.9 kOhm, 2.1 % of R at the typical code"

@@ -1,287 +1,299 @@
-# Namret core layout: bias and reference array devices, trim array and top cell
+# Namret core: bias, reference array and trim array, placed and wired by hand
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root layout netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# wires and clearances (um)
-set wire 0.3
-set pitch 0.8
-set clearance 0.4
-set tap_gap 0.4
-set unit_gap 0.6
-set finger_max 10.0
-set well_margin 1.0
-set block_gap 2.0
-
-set metals {metal1 metal2 metal3 metal4}
-set vias {via1 via2 via3}
-
-# On the 5 nm grid
-proc snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc um {value} {
-    return [format %.3fum [snap $value]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-# Square of wire width centred on a point
-proc square {layer x y} {
-    set half [expr {$::wire / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin_label {text layer x y} {
-    square $layer $x $y
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $text c $layer
-}
-
-# Vias from one metal to another at a point. The metals between get pads of
-# their minimum area, which a bare via square is under.
-proc drop {x y from to} {
-    set first [lsearch $::metals $from]
-    set last [lsearch $::metals $to]
-    if {$first < 0 || $last < 0} {
-        error "drop: no via stack from $from to $to"
+set devices [dict create]
+foreach block {bmref refarray rtrim} {
+    dict for {name device} [netlist_devices $root/cir/$block.sp $block] {
+        dict set devices $block/$name $device
     }
-    set low [expr {min($first, $last)}]
-    set high [expr {max($first, $last)}]
-    for {set level $low} {$level < $high} {incr level} {
-        square [lindex $::vias $level] $x $y
-        if {$level > $low} {
-            rect [lindex $::metals $level] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        }
+}
+
+proc size {key field} {
+    regsub {^dummy/} $key "" key
+    return [dict get $::devices $key $field]
+}
+
+# hv MOS geometry of the kit's generator (um)
+set contact_pitch 0.38
+set diffusion_gap 0.5
+set track_pitch 0.55
+set spine_pitch 0.6
+
+set cells [dict create]
+set items {}
+set terminals {}
+set rails {}
+set fingers [dict create]
+set rows [dict create]
+
+proc mos_cell {model w l nf gate_side conn} {
+    set key [list $model $w $l $nf $gate_side $conn]
+    if {![dict exists $::cells $key]} {
+        set top [expr {$gate_side > 0}]
+        dict set ::cells $key [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf m 1 \
+            topc $top botc [expr {!$top}] guard 0 doports 0 conn_gates $conn viasrc 0 viadrn 0 viagate 0]
     }
-    square $to $x $y
+    return [dict get $::cells $key]
 }
 
-# Port names of one .subckt, continuation lines joined
-proc subckt_ports {path name} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text "\n"] {
-        set words [string tolower [string trim [lindex [split $line "\$"] 0]]]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $name]} {
-            return [lsearch -all -inline -not [lrange $words 2 end] *=*]
-        }
+proc resistor_cell {model w l nx} {
+    set key [list $model $w $l $nx]
+    if {![dict exists $::cells $key]} {
+        dict set ::cells $key [magic::gencell_makecell sg13g2::$model w $w l $l nx $nx \
+            bar 0 guard 0 vias 0 doports 0 snake 0 m 1]
     }
-    error "subckt_ports: no .subckt $name in $path"
+    return [dict get $::cells $key]
 }
 
-proc core_blocks {} {
-    return [netlist_devices $::root/cir/namret_core.sp namret_core]
-}
-
-# Core nets on the trim array's ports, in its port order
-proc trim_nets {} {
-    dict for {instance block} [core_blocks] {
-        if {[dict get $block model] eq "rtrim"} {
-            return [dict get $block nodes]
-        }
+proc place {cell x y {orient ""}} {
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [um $x] [um $y]
     }
-    error "trim_nets: namret_core has no rtrim"
 }
 
-# Devices of the given models in every core block but the trim array, on the core's nets.
-# Keys are block/device (bmref/xm1), and inner nets become instance.net.
-proc core_devices {{models {sg13_hv_nmos sg13_hv_pmos}}} {
-    set devices [dict create]
-    dict for {instance block} [core_blocks] {
-        set model [dict get $block model]
-        if {$model eq "rtrim"} {
-            continue
+# Terminal on Metal2 from y0 to y1 at x, joined to its net's track in a row band
+proc terminal {net x y0 y1 {band ""}} {
+    lappend ::terminals [list $net $x $y0 $y1 $band]
+}
+
+# MOS row item: one generator cell of nf fingers. columns holds nf + 1 nets from left to right,
+# gates nf nets; a leading "abut" shares the previous item's last column.
+proc item {key nf columns gates args} {
+    lappend ::items [list $key $nf $columns $gates {*}$args]
+}
+
+# Lays out the pending items as one row. The gate-side diffusion edge is at edge, with gates
+# above it for side 1 and below it for side -1. Returns the row's extent {x1 bottom top}.
+proc mos_row {name x0 edge side rail {width_of {}}} {
+    global items contact_pitch diffusion_gap
+    set x $x0
+    set previous_right ""
+    set tallest 0
+    foreach entry $items {
+        lassign $entry key nf columns gates
+        set options [lrange $entry 4 end]
+        set abut [expr {[lindex $options 0] eq "abut"}]
+        if {$abut} {
+            set options [lrange $options 1 end]
         }
-        set path $::root/cir/$model.sp
-        set map [dict create]
-        foreach port [subckt_ports $path $model] net [dict get $block nodes] {
-            dict set map $port $net
+        set model [size $key model]
+        set l [size $key l]
+        set w [expr {[size $key w] / ([dict exists $options split] ? [dict get $options split] : 1)}]
+        set conn [expr {[llength [lsort -unique $gates]] == 1 && $nf > 1}]
+        set cell [mos_cell $model $w $l $nf $side $conn]
+        set pitch [expr {ceil($l * 100 - 1e-6) / 100.0 + $contact_pitch}]
+        set half [expr {$nf * $pitch / 2.0}]
+        if {$abut && $previous_right ne ""} {
+            set centre [expr {$previous_right + $half}]
+        } elseif {$previous_right eq ""} {
+            set centre [expr {$x + $half + 0.15}]
+        } else {
+            set centre [expr {$previous_right + 0.3 + $diffusion_gap + $half}]
         }
-        dict for {name device} [netlist_devices $path $model] {
-            set kind [dict get $device model]
-            if {$kind ni {sg13_hv_nmos sg13_hv_pmos rhigh}} {
-                error "core_devices: $model $name is a $kind, neither an sg13_hv MOS nor a rhigh"
+        set centre [snap $centre]
+        set origin_y [expr {$edge - $side * $w / 2.0 + $side * 0.095}]
+        place $cell $centre $origin_y
+        set tallest [expr {max($tallest, $w)}]
+
+        # columns: rails down to the tie, the rest onto tracks
+        set near $edge
+        set far [expr {$edge - $side * $w}]
+        for {set column 0} {$column <= $nf} {incr column} {
+            set cx [expr {$centre + ($column - $nf / 2.0) * $pitch}]
+            set net [lindex $columns $column]
+            if {$net eq $rail || [string match dummy* $key]} {
+                lappend ::rails [list $cx [expr {$far + $side * 0.2}] $name]
+            } else {
+                set inner [expr {$near - $side * 0.07}]
+                set outer [expr {$far + $side * 0.07}]
+                if {$w < 0.6} {
+                    # a narrow column alone is under the Metal1 minimum area
+                    set outer [expr {$far - $side * 0.45}]
+                    rect metal1 [expr {$cx - 0.15}] $inner [expr {$cx + 0.15}] $outer
+                }
+                terminal $net $cx [expr {min($inner, $outer)}] [expr {max($inner, $outer)}] $name/diffusion
             }
-            if {$kind ni $models} {
+        }
+
+        # gates
+        set gate_y [expr {$edge + $side * 0.22}]
+        for {set finger 0} {$finger < $nf} {incr finger} {
+            set gx [expr {$centre + ($finger + 0.5 - $nf / 2.0) * $pitch}]
+            set net [lindex $gates $finger]
+            set owner $key
+            if {[dict exists $options owners]} {
+                set owner [lindex [dict get $options owners] $finger]
+            }
+            dict lappend ::fingers $owner [list $gx [expr {$edge - $side * $w / 2.0}]]
+            if {[string match dummy* $key]} {
+                # dummy gate tied across to its outer column
+                set cx [expr {$centre + ($finger + ($abut ? 1 : 0) - $nf / 2.0) * $pitch}]
+                rect metal1 [expr {$cx - 0.15}] [expr {$edge - $side * 0.2}] [expr {$cx + 0.15}] [expr {$edge + $side * 0.325}]
+                rect metal1 $gx [expr {$edge + $side * 0.115}] $cx [expr {$edge + $side * 0.325}]
                 continue
             }
-            set nets {}
-            foreach node [dict get $device nodes] {
-                lappend nets [expr {[dict exists $map $node] ? [dict get $map $node] : "$instance.$node"}]
+            if {$conn && $finger > 0} {
+                continue
             }
-            dict set device nodes $nets
-            dict set devices $model/$name $device
+            set via_y [expr {$edge + $side * 0.35}]
+            rect metal1 [expr {$gx - 0.15}] [expr {$via_y - 0.15}] [expr {$gx + 0.15}] [expr {$via_y + 0.15}]
+            terminal $net $gx $via_y $via_y $name/gate
         }
+        set previous_right [expr {$centre + $half}]
     }
-    return $devices
+    set items {}
+    return [list [expr {$previous_right + 0.15}] $tallest]
 }
 
-# The core blocks' rhigh resistors as one series chain of equal straight strips, in netlist order.
-# Returns {size {model w l} nets {first ... last}}.
-proc resistor_chain {} {
+# Tracks of one band: the band's nets in the order they first appear, from base outward
+proc band_tracks {band base direction} {
     set nets {}
-    set size ""
-    dict for {key device} [core_devices rhigh] {
-        lassign [dict get $device nodes] first second
-        set this [list rhigh [dict get $device w] [dict get $device l]]
-        if {$size eq ""} {
-            set size $this
-            lappend nets $first
+    foreach entry $::terminals {
+        lassign $entry net x y0 y1 name
+        if {$name eq $band && $net ni $nets} {
+            lappend nets $net
         }
-        if {$first ne [lindex $nets end] || $this ne $size || [dict get $device b] != 0} {
-            error "resistor_chain: $key breaks the series chain of equal straight rhigh strips"
-        }
-        lappend nets $second
     }
-    if {$size eq ""} {
-        error "resistor_chain: no rhigh in the core blocks"
+    set level 0
+    foreach net $nets {
+        set ::track($band,$net) [expr {$base + $direction * $level * $::track_pitch}]
+        incr level
     }
-    return [dict create size $size nets $nets]
+    return [expr {$base + $direction * max(0, [llength $nets] - 1) * $::track_pitch}]
 }
 
-# Nets of the MOS part that leave it: core ports and the trim array's nets
-proc bias_ports {devices} {
-    set used {}
-    dict for {key device} $devices {
-        lappend used {*}[dict get $device nodes]
+# Substrate or well tie strip on the rail, from x0 to x1 at y
+proc tie {kind x0 x1 y} {
+    if {$kind eq "n"} {
+        set diffusion hvnsd
+        set contact hvnsc
+    } else {
+        set diffusion hvpsd
+        set contact hvpsc
     }
-    set ports {}
-    foreach net [lsort -unique [concat [subckt_ports $::root/cir/namret_core.sp namret_core] [trim_nets]]] {
-        if {$net in $used} {
-            lappend ports $net
-        }
-    }
-    return $ports
+    rect $diffusion $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    rect $contact [expr {$x0 + 0.07}] [expr {$y - 0.08}] [expr {$x1 - 0.07}] [expr {$y + 0.08}]
+    rect metal1 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
 }
 
-# Generated device cell with its outline and terminals, relative to its origin
-proc unit_cell {model w l} {
-    global unit_cells
-    set key "$model $w $l"
-    if {![info exists unit_cells($key)]} {
-        set name [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 m 1 botc 0]
-        load $name
-        select top cell
-        set cell [dict create name $name bbox [box values]]
-        foreach terminal {D G S} {
-            findlabel $terminal
-            dict set cell $terminal [lrange [box values] 0 1]
-        }
-        set unit_cells($key) $cell
-    }
-    return $unit_cells($key)
-}
-
-# Each finger of the devices that match a pattern, as a unit with its own cell and nets.
-# Fingers wider than finger_max are split further, so that a wide device keeps its row low.
-proc units_of {devices pattern} {
-    set units {}
-    foreach key [lsort -dictionary [dict keys $devices $pattern]] {
-        set device [dict get $devices $key]
-        lassign [dict get $device nodes] drain gate source bulk
-        set w [dict get $device w]
-        set ng [dict get $device ng]
-        set fingers [expr {$ng * int(ceil($w / $ng / $::finger_max - 1e-9))}]
-        set width [format %.2f [expr {$w / $fingers}]]
-        set cell [unit_cell [dict get $device model] $width [dict get $device l]]
-        for {set finger 0} {$finger < $fingers} {incr finger} {
-            lappend units [dict create key $key cell $cell d $drain g $gate s $source rail $bulk]
+proc rails_to {row edge y {dx 0}} {
+    foreach entry $::rails {
+        lassign $entry x from name
+        set x [expr {$x + $dx}]
+        set from [expr {$from + $edge}]
+        if {$name eq $row} {
+            rect metal1 [expr {$x - 0.15}] [expr {min($from, $y)}] [expr {$x + 0.15}] [expr {max($from, $y)}]
         }
     }
-    return $units
 }
 
-proc halves {units} {
-    set middle [expr {[llength $units] / 2}]
-    return [list [lrange $units 0 $middle-1] [lrange $units $middle end]]
+# Row cell NAME from the pending items
+proc mos_row_cell {name side rail} {
+    cellname create row_$name
+    load row_$name
+    lassign [mos_row $name 0 0 $side $rail] width tallest
+    dict set ::rows $name [dict create side $side width $width tallest $tallest]
 }
 
-# A dummy copies its neighbour, with every terminal on the bulk rail
-proc with_dummies {units} {
-    set row [list [lindex $units 0] {*}$units [lindex $units end]]
-    foreach end {0 end} {
-        set rail [dict get [lindex $row $end] rail]
-        lset row $end [dict merge [lindex $row $end] [dict create key dummy d $rail g $rail s $rail]]
-    }
-    return $row
-}
+# Resistor strips upright in a row, linked head to head into one chain with a shorted dummy at
+# each end. nets holds the chain's net before each unit and after the last; a net at a bit
+# boundary (not "-") is tapped. Every unit keeps its own strip and heads.
+proc trim_row {name key nets} {
+    cellname create row_$name
+    load row_$name
+    set w [size $key w]
+    set l [size $key l]
+    set units [expr {[llength $nets] - 1}]
+    set strips [expr {$units + 2}]
+    place [resistor_cell rhigh $w $l $strips] 0 0
+    set pitch [expr {$w + 0.48}]
+    set head [expr {$l / 2.0 + 0.28}]
+    set across [expr {$w / 2.0 - 0.02}]
+    set first [expr {-($strips - 1) * $pitch / 2.0}]
 
-proc unit_width {unit} {
-    lassign [dict get $unit cell bbox] x0 y0 x1 y1
-    return [expr {$x1 - $x0 + $::unit_gap}]
-}
-
-proc row_width {units} {
-    set width 0
-    foreach unit $units {
-        set width [expr {$width + [unit_width $unit]}]
-    }
-    return $width
-}
-
-# Units in rows of at most width. A unit stays with the one before it when both are
-# fingers of one device or share a net other than a rail or a core port (a level
-# branch), and each such group goes into the first row with room for it.
-proc pack {units width} {
-    set outside [subckt_ports $::root/cir/namret_core.sp namret_core]
-    set groups {}
-    set previous {}
-    set previous_key ""
-    foreach unit $units {
-        set nets [lmap terminal {d g s} {dict get $unit $terminal}]
-        set joined [expr {[dict get $unit key] eq $previous_key}]
-        foreach net $nets {
-            if {$net in $previous && $net ne [dict get $unit rail] && $net ni $outside} {
-                set joined 1
-            }
-        }
-        if {$joined} {
-            lset groups end end+1 $unit
-        } else {
-            lappend groups [list $unit]
-        }
-        set previous $nets
-        set previous_key [dict get $unit key]
+    # dummies shorted, to vss under the row
+    foreach strip [list 0 [expr {$strips - 1}]] {
+        set x [expr {$first + $strip * $pitch}]
+        rect metal1 [expr {$x - $across}] [expr {-$head - 0.145}] [expr {$x + $across}] [expr {$head + 0.145}]
+        terminal vss $x [expr {-$head}] [expr {-$head}] $name/below
     }
 
-    set rows {}
-    foreach group $groups {
-        set placed 0
-        for {set index 0} {$index < [llength $rows]} {incr index} {
-            if {[row_width [lindex $rows $index]] + [row_width $group] <= $width} {
-                lset rows $index [concat [lindex $rows $index] $group]
-                set placed 1
-                break
-            }
+    # chain: unit k in strip k + 1, upward when k is even
+    set drawn {}
+    for {set node 0} {$node <= $units} {incr node} {
+        set net [lindex $nets $node]
+        set y [expr {$node % 2 ? $head : -$head}]
+        set x [expr {$first + ($node + 1) * $pitch}]
+        if {$node > 0 && $node < $units} {
+            set x [expr {$x - $pitch}]
+            rect metal1 [expr {$x - $across}] [expr {$y - 0.145}] [expr {$x + $pitch + $across}] [expr {$y + 0.145}]
+            set x [expr {$x + $pitch / 2.0}]
+        } elseif {$node == $units} {
+            set x [expr {$x - $pitch}]
         }
-        if {!$placed} {
-            lappend rows $group
+        if {$net ne "-"} {
+            terminal $net $x $y $y $name/[expr {$y > 0 ? "above" : "below"}]
+            lappend drawn [list $net $node]
         }
     }
-    return $rows
+    dict set ::rows $name [dict create width [expr {$strips * $pitch}] head $head taps $drawn]
 }
 
-# Mirror row from the outside in. Every device needs an even number of fingers.
-set mirror_devices {refarray/xm24 bmref/xm1 bmref/xm26 bmref/xm2}
-set centroid_tolerance 0.05
-
-# Centre of each mirror device's fingers, printed, and an error where M1's and M2's differ
-proc check_centroids {centres} {
-    foreach key $::mirror_devices {
-        if {![dict exists $centres $key]} {
-            error "check_centroids: $key has no finger in the mirror row"
+# Long strips lying along x, stacked at their pitch, a shorted dummy above and below.
+# Both ends of the chain are at the left.
+proc strip_block {name keys} {
+    cellname create row_$name
+    load row_$name
+    set key [lindex $keys 0]
+    set w [size $key w]
+    set l [size $key l]
+    set model [size $key model]
+    set count [llength $keys]
+    if {$count % 2} {
+        error "strip_block: $name needs an even number of strips to end at the left"
+    }
+    set strips [expr {$count + 2}]
+    place [resistor_cell $model $w $l $strips] 0 0 90
+    set pitch [expr {$w + 0.48}]
+    set head [expr {$l / 2.0 + 0.28}]
+    set across [expr {$w / 2.0 - 0.02}]
+    set top [expr {($strips - 1) * $pitch / 2.0}]
+    set nets [list [lindex [size $key nodes] 0]]
+    foreach key $keys {
+        if {[lindex [size $key nodes] 0] ne [lindex $nets end] || [size $key l] != $l || [size $key w] != $w} {
+            error "strip_block: $key breaks the chain of equal strips in $name"
         }
-        set xs [lmap point [dict get $centres $key] {lindex $point 0}]
-        set ys [lmap point [dict get $centres $key] {lindex $point 1}]
-        set count [llength $xs]
+        lappend nets [lindex [size $key nodes] 1]
+    }
+    foreach strip [list 0 [expr {$strips - 1}]] {
+        set y [expr {$top - $strip * $pitch}]
+        rect metal1 [expr {-$head - 0.145}] [expr {$y - $across}] [expr {$head + 0.145}] [expr {$y + $across}]
+        terminal vss [expr {-$head}] $y $y $name/strip$strip
+    }
+    for {set node 1} {$node < $count} {incr node} {
+        set x [expr {$node % 2 ? $head : -$head}]
+        set y [expr {$top - $node * $pitch}]
+        rect metal1 [expr {$x - 0.145}] [expr {$y - $pitch - $across}] [expr {$x + 0.145}] [expr {$y + $across}]
+    }
+    foreach node [list 0 $count] strip [list 1 $count] {
+        set y [expr {$top - $strip * $pitch}]
+        terminal [lindex $nets $node] [expr {-$head}] $y $y $name/strip$strip
+    }
+    dict set ::rows $name [dict create width [expr {2 * $head + 0.3}] height [expr {$strips * $pitch}] \
+        left [expr {-$head - 0.15}] top [expr {$top + $w / 2.0}] bottom [expr {-$top - $w / 2.0}]]
+}
+
+# Centre of each mirror device's fingers, and an error where M1's and M2's differ
+proc check_centroids {} {
+    foreach key {refarray/xm24 bmref/xm1 bmref/xm26 bmref/xm2} {
+        set points [dict get $::fingers $key]
+        set xs [lmap point $points {lindex $point 0}]
+        set ys [lmap point $points {lindex $point 1}]
+        set count [llength $points]
         set centroid($key) [list [expr {[tcl::mathop::+ {*}$xs] / $count}] [expr {[tcl::mathop::+ {*}$ys] / $count}]]
         puts [format "centroid %-14s x %8.3f um  y %8.3f um  (%d fingers)" $key {*}$centroid($key) $count]
     }
@@ -289,450 +301,373 @@ proc check_centroids {centres} {
     lassign $centroid(bmref/xm2) x2 y2
     set distance [expr {hypot($x1 - $x2, $y1 - $y2)}]
     puts [format "centroid M1 to M2: %.3f um" $distance]
-    if {$distance > $::centroid_tolerance} {
-        error [format "check_centroids: M1 and M2 centroids %.3f um apart, over %.2f um" $distance $::centroid_tolerance]
+    if {$distance > 0.05} {
+        error [format "check_centroids: M1 and M2 centroids %.3f um apart, over 0.05 um" $distance]
     }
 }
 
-# Rows from the top: the matched PMOS mirror, the cascodes and other PMOS,
-# the matched NMOS pair and the other NMOS. Returns {rows pmos_row_count}.
-proc bias_rows {devices width} {
-    # mirror in common centroid: the left half, then the same fingers in reverse
-    set left {}
-    set right {}
-    foreach key $::mirror_devices {
-        set units [units_of $devices $key]
-        if {[llength $units] % 2} {
-            error "bias_rows: $key has [llength $units] fingers, and the mirror row needs an even number"
-        }
-        lassign [halves $units] first second
-        lappend left {*}$first
-        set right [concat $second $right]
-    }
-    set mirror [concat $left $right]
-
-    # pair 1:4 with M7 between the M8 units
-    lassign [halves [units_of $devices bmref/xm8*]] m8_left m8_right
-    set pair [concat $m8_left [units_of $devices bmref/xm7] $m8_right]
-    set cascode [concat [units_of $devices bmref/xm3] [units_of $devices bmref/xm4]]
-
-    set placed [lmap unit [concat $mirror $pair $cascode] {dict get $unit key}]
-    set other_pmos {}
-    set other_nmos {}
-    foreach key [dict keys $devices] {
-        if {$key in $placed} {
-            continue
-        }
-        if {[dict get $devices $key model] eq "sg13_hv_pmos"} {
-            lappend other_pmos {*}[units_of $devices $key]
-        } else {
-            lappend other_nmos {*}[units_of $devices $key]
-        }
-    }
-
-    set mirror [with_dummies $mirror]
-    set pair [with_dummies $pair]
-    set width [expr {max($width, [row_width $mirror], [row_width $pair])}]
-    set pmos_rows [concat [list $mirror] [pack [concat $cascode $other_pmos] $width]]
-    set nmos_rows [concat [list $pair] [pack $other_nmos $width]]
-    return [list [concat $pmos_rows $nmos_rows] [llength $pmos_rows]]
-}
-
-# Cell namret_bias: every MOS device of the core in rows, gates up, drains and sources down.
-# A channel of M3 tracks lies above each row (upper half: drains, sources and tie of the row
-# above; lower half: gates of the row below), M2 stubs reach the tracks, and M4 spines on
-# the right join a net's tracks. Each port's spine ends at the top edge, and the spines of
-# the nets in exits, inner nets too, at the bottom edge. Width is the cell's target width.
-# Returns {pins {net {layer x y}} exits {net {layer x y}} box {x0 y0 x1 y1}}.
-proc draw_bias {width exits} {
-    global wire pitch clearance tap_gap unit_gap well_margin
-
-    set devices [core_devices]
-    set ports [bias_ports $devices]
-    set nets [lsort -unique [concat {*}[lmap device [dict values $devices] {dict get $device nodes}]]]
-    set spine_field [expr {[llength $nets] * $pitch + $well_margin + 1.0}]
-    lassign [bias_rows $devices [expr {$width - $spine_field}]] rows pmos_count
-    set count [llength $rows]
-
-    cellname create namret_bias
-    load namret_bias
-    box values 0 0 0 0
-
-    # tracks of each channel; channel k lies above row k
-    for {set index 0} {$index <= $count} {incr index} {
-        set tracks($index,upper) {}
-        set tracks($index,lower) {}
-    }
-    for {set index 0} {$index < $count} {incr index} {
-        set below [expr {$index + 1}]
-        foreach unit [lindex $rows $index] {
-            lappend tracks($index,lower) [dict get $unit g]
-            lappend tracks($below,upper) [dict get $unit d] [dict get $unit s]
-        }
-        lappend tracks($below,upper) [dict get [lindex $rows $index 0] rail]
-    }
-
-    # channels and rows from the top down
-    set y 0.0
-    set right 0.0
-    set well_right 0.0
-    set tap_left [expr {-2.0 * $wire - $tap_gap}]
-    set stubs {}
-    set centres [dict create]
-    for {set index 0} {$index <= $count} {incr index} {
-        set y [expr {$y - $clearance - $wire / 2.0}]
-        foreach half {upper lower} {
-            foreach net [lsort -unique $tracks($index,$half)] {
-                set track_y($index,$half,$net) $y
-                set y [expr {$y - $pitch}]
-            }
-        }
-        set y [expr {$y + $pitch - $wire / 2.0 - $clearance}]
-        if {$index == $count} {
-            break
-        }
-
-        # devices, aligned on their diffusion centres
-        set row [lindex $rows $index]
-        set top [tcl::mathfunc::max {*}[lmap unit $row {lindex [dict get $unit cell bbox] 3}]]
-        set bottom [tcl::mathfunc::min {*}[lmap unit $row {lindex [dict get $unit cell bbox] 1}]]
-        set origin_y [expr {$y - $top}]
-        set x 0.0
-        foreach unit $row {
-            lassign [dict get $unit cell bbox] x0 y0 x1 y1
-            set origin_x [expr {$x - $x0}]
-            box values 0 0 0 0
-            getcell [dict get $unit cell name] child 0 0 parent [um $origin_x] [um $origin_y]
-            if {$index == 0 && [dict get $unit key] ne "dummy"} {
-                dict lappend centres [dict get $unit key] \
-                    [list [expr {[snap $origin_x] + ($x0 + $x1) / 2.0}] [expr {[snap $origin_y] + ($y0 + $y1) / 2.0}]]
-            }
-            foreach terminal {d g s} {
-                lassign [dict get $unit cell [string toupper $terminal]] tx ty
-                set tx [expr {$origin_x + $tx}]
-                set ty [expr {$origin_y + $ty}]
-                if {$terminal eq "g"} {
-                    lappend stubs [list $index lower [dict get $unit g] $tx $ty]
-                } else {
-                    # a narrow device's contact alone is under the Metal1 minimum area
-                    rect m1 [expr {$tx - $wire / 2.0}] [expr {$ty - 0.5}] [expr {$tx + $wire / 2.0}] $ty
-                    lappend stubs [list [expr {$index + 1}] upper [dict get $unit $terminal] $tx $ty]
+# Units and heads of each trim bit as drawn between its taps, against the binary weights
+proc check_trim_units {} {
+    set previous ""
+    foreach row {trim_upper trim_lower} {
+        foreach tap [dict get $::rows $row taps] {
+            lassign $tap net node
+            if {$previous ne "" && [lindex $previous 0] ne $net} {
+                lassign $previous start_net start_node start_row
+                if {$start_row eq $row} {
+                    set units [expr {$node - $start_node}]
+                    regexp {t(\d+)} $start_net -> upper
+                    set bit [expr {$upper - 1}]
+                    set heads [expr {2 * $units}]
+                    set weight [expr {1 << $bit}]
+                    puts [format "trim bit %d: %2d units, %2d heads (weight %2d)" $bit $units $heads $weight]
+                    if {$units != $weight || $heads != 2 * $weight} {
+                        error "check_trim_units: bit $bit has $units units and $heads heads, not $weight and [expr {2 * $weight}]"
+                    }
                 }
             }
-            set x [expr {$x + $x1 - $x0 + $unit_gap}]
-        }
-        set x [expr {$x - $unit_gap}]
-        set right [expr {max($right, $x)}]
-        if {$index < $pmos_count} {
-            set well_right [expr {max($well_right, $x)}]
-        }
-
-        # substrate or well tie under the row, on its rail
-        set tap_y [expr {$origin_y + $bottom - $tap_gap - $wire / 2.0}]
-        if {$index < $pmos_count} {
-            set diffusion hvnsd
-            set contact hvnsc
-        } else {
-            set diffusion hvpsd
-            set contact hvpsc
-        }
-        rect $diffusion $tap_left [expr {$tap_y - 0.15}] $x [expr {$tap_y + 0.15}]
-        rect $contact [expr {$tap_left + 0.07}] [expr {$tap_y - 0.08}] [expr {$x - 0.07}] [expr {$tap_y + 0.08}]
-        rect m1 $tap_left [expr {$tap_y - 0.15}] $x [expr {$tap_y + 0.15}]
-        square via1 [expr {$tap_left + $wire / 2.0}] $tap_y
-        set rail [dict get [lindex $row 0] rail]
-        lappend stubs [list [expr {$index + 1}] upper $rail [expr {$tap_left + $wire / 2.0}] $tap_y]
-        if {$index == 0} {
-            set well_top [expr {$origin_y + $top}]
-        }
-        if {$index == $pmos_count - 1} {
-            set well_bottom [expr {$tap_y - $wire / 2.0 - $well_margin}]
-        }
-        set y [expr {$tap_y - $wire / 2.0}]
-    }
-    check_centroids $centres
-    set bottom_edge [expr {$y - $clearance}]
-    rect nwell [expr {$tap_left - $well_margin}] $well_top [expr {$well_right + $well_margin}] $well_bottom
-
-    # stubs down or up to their tracks
-    foreach item $stubs {
-        lassign $item channel half net x y
-        set level $track_y($channel,$half,$net)
-        rect m2 [expr {$x - $wire / 2.0}] $y [expr {$x + $wire / 2.0}] \
-            [expr {$level + ($half eq "upper" ? -1 : 1) * $wire / 2.0}]
-        square via2 $x $level
-        lappend reach($channel,$half,$net) $x
-    }
-
-    # spines: inner nets with several tracks or an exit, then every port
-    foreach key [array names reach] {
-        lappend tracks_of([lindex [split $key ,] 2]) $key
-    }
-    set order {}
-    foreach net [lsort -dictionary [array names tracks_of]] {
-        if {$net ni $ports && ([llength $tracks_of($net)] > 1 || $net in $exits)} {
-            lappend order $net
+            set previous [list $net $node $row]
         }
     }
-    set spine_x [expr {$right + $well_margin + 1.0}]
-    foreach net [concat $order $ports] {
-        if {![info exists tracks_of($net)]} {
-            error "draw_bias: port $net reaches no device"
-        }
-        set spine($net) $spine_x
-        set spine_x [expr {$spine_x + $pitch}]
-    }
-
-    # tracks
-    foreach key [lsort -dictionary [array names reach]] {
-        lassign [split $key ,] channel half net
-        set level $track_y($key)
-        set xs [lsort -real $reach($key)]
-        set x0 [expr {[lindex $xs 0] - $wire / 2.0}]
-        set x1 [expr {max([lindex $xs end] + $wire / 2.0, $x0 + 1.0)}]
-        if {[info exists spine($net)]} {
-            set x1 [expr {$spine($net) + $wire / 2.0}]
-            square via3 $spine($net) $level
-            lappend spine_ys($net) $level
-        }
-        rect m3 $x0 [expr {$level - $wire / 2.0}] $x1 [expr {$level + $wire / 2.0}]
-    }
-
-    # spines and pins
-    set top_edge 0.5
-    set pins [dict create]
-    set ends [dict create]
-    foreach net [array names spine] {
-        set x $spine($net)
-        set low [expr {[tcl::mathfunc::min {*}$spine_ys($net)] - $wire / 2.0}]
-        set high [expr {[tcl::mathfunc::max {*}$spine_ys($net)] + $wire / 2.0}]
-        if {$net in $ports} {
-            set high $top_edge
-            dict set pins $net [list metal4 $x [expr {$top_edge - $wire / 2.0}]]
-            pin_label $net metal4 $x [expr {$top_edge - $wire / 2.0}]
-        }
-        if {$net in $exits} {
-            set low $bottom_edge
-            dict set ends $net [list metal4 $x [expr {$bottom_edge + $wire / 2.0}]]
-        }
-        rect m4 [expr {$x - $wire / 2.0}] $low [expr {$x + $wire / 2.0}] $high
-    }
-    return [dict create pins $pins exits $ends box [list $tap_left $bottom_edge $spine_x $top_edge]]
 }
 
-# Label of each name in a cell: name -> {layer x y landing}, at the label's centre.
-# Where the pin already has a via up within 0.6 um of its label, the point is that via
-# and landing is the metal above it, so that a stack from above lines up with the via
-# instead of placing a second, offset cut. Leaves the cell loaded.
-proc cell_pins {cell names} {
-    load $cell
-    box values 0 0 0 0
-    set pins [dict create]
-    foreach name $names {
-        if {[catch {findlabel $name}]} {
-            error "cell_pins: $cell has no label $name"
+# Trim chain nets of some bits, from the top: taps by name, unit joints as "-"
+proc trim_nets {bits} {
+    set nets {}
+    foreach bit $bits {
+        set keys [lsort -dictionary [dict keys $::devices rtrim/xru${bit}_*]]
+        if {![llength $nets]} {
+            lappend nets [lindex [size [lindex $keys 0] nodes] 0]
         }
-        lassign [box values] x0 y0 x1 y1
-        set x [expr {($x0 + $x1) / 2.0}]
-        set y [expr {($y0 + $y1) / 2.0}]
-        select area label
-        set layer [lindex [what -list] 1 0 1]
-        select clear
-        set level [lsearch $::metals $layer]
-        if {$level < 0} {
-            error "cell_pins: the label $name of $cell is on $layer, not on metal1 to metal4"
+        foreach key $keys {
+            set net [lindex [size $key nodes] 1]
+            lappend nets [expr {[string match u* $net] ? "-" : $net}]
         }
-        set landing $layer
-        set via [lindex $::vias $level]
-        if {$via ne ""} {
-            box values [um [expr {$x - 0.6}]] [um [expr {$y - 0.6}]] [um [expr {$x + 0.6}]] [um [expr {$y + 0.6}]]
-            select area $via
-            if {[lindex [what -list] 0] ne ""} {
-                box values {*}[lmap value [select bbox] {um $value}]
-                select clear
-                select chunk $via
-                lassign [select bbox] vx0 vy0 vx1 vy1
-                if {$vx1 - $vx0 < 0.45 && $vy1 - $vy0 < 0.45} {
-                    set x [expr {($vx0 + $vx1) / 2.0}]
-                    set y [expr {($vy0 + $vy1) / 2.0}]
-                    set landing [lindex $::metals $level+1]
-                }
-            }
-            select clear
-        }
-        dict set pins $name [list $layer $x $y $landing]
     }
-    return $pins
+    return $nets
 }
 
-# Cell namret_rchain: the resistor chain as one row of upright rhigh strips, drawn like the trim
-# units, with a shorted dummy at each end. The chain starts up its first strip and snakes on.
-# Returns {ends {net {x y}} tie {x y} bottom Y box {x0 y0 x1 y1}}: the Metal1 points of the two
-# end nets off the strips' ends, the Metal2 point of the dummies under the row, and the row's
-# lower edge.
-proc draw_chain {chain} {
-    global wire
-
-    lassign [dict get $chain size] model width length
-    set nets [dict get $chain nets]
-    set count [expr {[llength $nets] - 1}]
-    set strips [expr {$count + 2}]
-
-    cellname create namret_rchain
-    load namret_rchain
-    lassign [rtrim::place $model [list w $width l $length nx $strips bar 0 guard 0 vias 0 doports 0 snake 0 m 1] \
-                 chain_row 0 0] - row_left row_bottom row_right row_top
-    set pitch [expr {($row_right - $row_left - $width) / ($strips - 1)}]
-    set x0 [expr {$row_left + $width / 2.0}]
-    set x_last [expr {$x0 + ($strips - 1) * $pitch}]
-    set head 0.15
-    set pad 0.145
-    set bottom [expr {$row_bottom + $head}]
-    set top [expr {$row_top - $head}]
-    set across [expr {$width / 2.0 - 0.02}]
-    set below [expr {$bottom - 1.0}]
-    set strap [expr {$below - 1.0}]
-
-    # series links, alternately on the top and bottom heads
-    for {set node 1} {$node < $count} {incr node} {
-        set y [expr {$node % 2 ? $top : $bottom}]
-        set x [expr {$x0 + $node * $pitch}]
-        rect m1 [expr {$x - $across}] [expr {$y - $pad}] [expr {$x + $pitch + $across}] [expr {$y + $pad}]
-    }
-
-    # end stubs away from the row
-    set ends [dict create]
-    foreach node [list 0 $count] {
-        set x [expr {$x0 + max($node, 1) * $pitch}]
-        if {$node % 2} {
-            rect m1 [expr {$x - $wire / 2.0}] $top [expr {$x + $wire / 2.0}] [expr {$top + 1.0}]
-            dict set ends [lindex $nets $node] [list $x [expr {$top + 1.0}]]
-        } else {
-            rect m1 [expr {$x - $wire / 2.0}] $below [expr {$x + $wire / 2.0}] $bottom
-            dict set ends [lindex $nets $node] [list $x $below]
-        }
-    }
-
-    # dummies shorted and joined under the row
-    foreach x [list $x0 $x_last] {
-        rect m1 [expr {$x - $across}] [expr {$bottom - $pad}] [expr {$x + $across}] [expr {$top + $pad}]
-        rect m1 [expr {$x - $wire / 2.0}] $below [expr {$x + $wire / 2.0}] $bottom
-        square via1 $x $below
-        rect m2 [expr {$x - $wire / 2.0}] $strap [expr {$x + $wire / 2.0}] $below
-    }
-    rect m2 [expr {$x0 - $wire / 2.0}] [expr {$strap - $wire / 2.0}] [expr {$x_last + $wire / 2.0}] [expr {$strap + $wire / 2.0}]
-
-    select top cell
-    set box [box values]
-    select clear
-    return [dict create ends $ends tie [list $x0 $strap] bottom $row_bottom box $box]
-}
-
-# Top cell: the trim array under the bias part, the resistor chain right of both with its strips
-# level with the trim units, and the nets they share running between them
 proc draw_core {} {
-    global wire pitch block_gap root
+    global rows terminals track track_pitch
+
+    # mirror row in common centroid, with M1 and M2 beside the centre and M24 outside
+    item dummy/refarray/xm24 1 {vdd vdd} {vdd} split 2
+    item refarray/xm24 1 {vdd vref} {pb} abut split 2
+    item bmref/xm26 2 {ready vdd pb} {pb pb} split 2 owners {bmref/xm26 bmref/xm1}
+    item bmref/xm2 2 {cb vdd cb} {pb pb} split 2
+    item bmref/xm1 2 {pb vdd ready} {pb pb} split 2 owners {bmref/xm1 bmref/xm26}
+    item refarray/xm24 1 {vref vdd} {pb} split 2
+    item dummy/refarray/xm24 1 {vdd vdd} {vdd} abut split 2
+    mos_row_cell mirror 1 vdd
+
+    # cascodes, kill switches, READY inverter and clamp release
+    item bmref/xm3 1 {pb pc} {pc}
+    item bmref/xm4 1 {cb ng} {pc}
+    item bmref/xm25a 2 {pb vdd pc} {en en}
+    item bmref/xm29 1 {readyb vdd} {ready}
+    item bmref/xm35 1 {vdd hold} {ready} abut
+    mos_row_cell pmos -1 vdd
+
+    # 1:4 pair with M7 in the middle, then the running sense
+    item dummy/bmref/xm7 1 {vss vss} {vss}
+    item bmref/xm8a 2 {ra pc ra} {ng ng}
+    item bmref/xm7 1 {ng vss} {ng}
+    item bmref/xm8c 2 {ra pc ra} {ng ng}
+    item dummy/bmref/xm7 1 {vss vss} {vss}
+    item bmref/xm30 1 {readyb vss} {ready}
+    item bmref/xm27 1 {vss ready} {ng} abut
+    item bmref/xm28 2 {ready vss ng} {enb enb} abut
+    mos_row_cell pair 1 vss
+
+    # level stacks on VREF, their selects, the injector and the VREF clamp
+    item refarray/xm15 2 {s0 n0 vref} {vref vref}
+    item refarray/xm16 2 {vref n1 r1} {vref vref} abut
+    item refarray/xm9 2 {s0 vss s1} {lvl0 lvl1}
+    item refarray/xm19 2 {s2 n2 vref} {n2 vref}
+    item refarray/xm20 2 {vref n3 s3} {vref n3} abut
+    item refarray/xm11 2 {s2 vss s3} {lvl2 lvl3}
+    item bmref/xm31 1 {pc inj} {readyb}
+    item bmref/xm32 1 {inj vss} {en} abut
+    item refarray/xm33 1 {vss vref} {hold} abut
+    mos_row_cell levels -1 vss
+
+    # the two 50 um pull-downs
+    item bmref/xm34 1 {ready vss} {readyb}
+    mos_row_cell hold_ready 1 vss
+    item bmref/xm36 1 {hold vss} {ready}
+    mos_row_cell hold_clamp -1 vss
+
+    # 2.5 V stack, its select and the delay capacitor
+    item refarray/xm22 2 {vref n4 s4} {vref n4}
+    item refarray/xm13 1 {s4 vss} {lvl4}
+    item bmref/xm37 2 {vss vss vss} {hold hold} split 2
+    mos_row_cell top_level 1 vss
+
+    # trim switches in one series stack
+    set switches [lmap bit {5 4 3 2 1 0} {format rtrim/xs%d $bit}]
+    set taps [list [lindex [size rtrim/xs5 nodes] 0]]
+    foreach key $switches {
+        lappend taps [lindex [size $key nodes] 2]
+    }
+    item rtrim/xs5 6 $taps [lmap key $switches {lindex [size $key nodes] 1}]
+    mos_row_cell switches 1 vss
+
+    trim_row trim_upper rtrim/xru5_0 [trim_nets 5]
+    trim_row trim_lower rtrim/xru4_0 [trim_nets {4 3 2 1 0}]
+    strip_block fixed [lsort -dictionary [dict keys $::devices rtrim/xr0_*]]
+    strip_block r16 [lsort -dictionary [dict keys $::devices refarray/xr16*]]
+
+    check_centroids
+    check_trim_units
 
     cellname create namret_core
     load namret_core
-    draw_rtrim
-    set trim_ports [subckt_ports $root/cir/rtrim.sp rtrim]
-    set trim_pins [cell_pins rtrim $trim_ports]
-    select top cell
-    lassign [box values] trim_x0 trim_y0 trim_x1 trim_y1
-    select cell trim_row
-    set units_bottom [lindex [box values] 1]
-    select clear
 
-    set chain [draw_chain [resistor_chain]]
-    set chain_ends [dict get $chain ends]
-    set bias [draw_bias [expr {$trim_x1 - $trim_x0}] [concat [trim_nets] [dict keys $chain_ends]]]
-    lassign [dict get $bias box] bias_x0 bias_y0 bias_x1 bias_y1
-
-    load namret_core
-    box values 0 0 0 0
-    getcell namret_bias child 0 0 parent 0 0
-    set levels [llength [dict keys [dict get $bias exits]]]
-    set trim_x [expr {$bias_x0 - $trim_x0}]
-    set trim_y [expr {$bias_y0 - 2.0 * $block_gap - $levels * $pitch - $trim_y1}]
-    box values 0 0 0 0
-    getcell rtrim child 0 0 parent [um $trim_x] [um $trim_y]
-    lassign [dict get $chain box] chain_x0
-    set chain_x [expr {max($bias_x1, $trim_x + $trim_x1) + $block_gap - $chain_x0}]
-    set chain_y [expr {$trim_y + $units_bottom - [dict get $chain bottom]}]
-    box values 0 0 0 0
-    getcell namret_rchain child 0 0 parent [um $chain_x] [um $chain_y]
-
-    # pins of the shared nets: the trim array's, then the chain's ends
-    set targets {}
-    foreach port $trim_ports net [trim_nets] {
-        lassign [dict get $trim_pins $port] layer x y landing
-        lappend targets [list $net $layer [expr {$x + $trim_x}] [expr {$y + $trim_y}] $landing]
+    # nets that need wiring: more than one terminal, or a port
+    set ports [subckt_ports $::root/cir/namret_core.sp namret_core]
+    foreach entry $terminals {
+        dict incr count [lindex $entry 0]
     }
-    dict for {net end} $chain_ends {
-        if {![dict exists $bias exits $net]} {
-            error "draw_core: the chain's end $net reaches no MOS device"
+
+    # tracks of every band, relative to its row
+    dict for {name row} $rows {
+        foreach band {gate diffusion above below} {
+            set nets($name/$band) {}
         }
-        lassign $end x y
-        lappend targets [list $net metal1 [expr {$x + $chain_x}] [expr {$y + $chain_y}] metal1]
+    }
+    foreach entry $terminals {
+        lassign $entry net x y0 y1 band
+        if {[dict get $count $net] > 1 || $net in $ports} {
+            if {![info exists nets($band)]} {
+                set nets($band) {}
+            }
+            if {$net ni $nets($band)} {
+                lappend nets($band) $net
+            }
+        }
+    }
+    proc extent {band} {
+        upvar nets nets
+        return [expr {max(0, [llength $nets($band)] - 1) * $::track_pitch}]
     }
 
-    # shared nets: down from the bias part, across, and down or up to the pin
-    set level [expr {$bias_y0 - $block_gap}]
-    foreach target $targets {
-        lassign $target net layer x y landing
-        if {[dict exists $bias exits $net]} {
-            lassign [dict get $bias exits $net] - exit_x exit_y
-            rect m4 [expr {$exit_x - $wire / 2.0}] $exit_y [expr {$exit_x + $wire / 2.0}] $level
-            drop $exit_x $level metal4 metal3
-            # at least 0.6 um of metal3 where the two ends nearly line up, for its minimum area
-            set middle [expr {($exit_x + $x) / 2.0}]
-            set half [expr {max(abs($exit_x - $x) / 2.0, 0.3)}]
-            rect m3 [expr {$middle - $half}] [expr {$level - $wire / 2.0}] [expr {$middle + $half}] [expr {$level + $wire / 2.0}]
-            drop $x $level metal3 metal4
-            rect m4 [expr {$x - $wire / 2.0}] $level [expr {$x + $wire / 2.0}] $y
-            drop $x $y metal4 $landing
-            set level [expr {$level - $pitch}]
+    # vertical stack from the top: tiers of MOS rows around a shared tie, then the resistors
+    set y 0.0
+    set tiers {{mirror pmos p} {pair levels n} {hold_ready hold_clamp n} {top_level "" n}}
+    foreach tier $tiers {
+        lassign $tier upper lower kind
+        set margin [expr {$kind eq "p" ? 0.62 : 0.27}]
+        set gate_span [expr {0.85 + [extent $upper/gate] + 0.45}]
+        set edge($upper) [expr {$y - $gate_span}]
+        set reach [expr {max([dict get $rows $upper tallest] + $margin + 0.55, 0.45 + [extent $upper/diffusion] + 0.6)}]
+        set tie_y [expr {$edge($upper) - $reach}]
+        set width [dict get $rows $upper width]
+        set y [expr {$tie_y - 0.65}]
+        if {$lower ne ""} {
+            set reach [expr {max([dict get $rows $lower tallest] + $margin + 0.55, 0.45 + [extent $lower/diffusion] + 0.6)}]
+            set edge($lower) [expr {$tie_y - $reach}]
+            set width [expr {max($width, [dict get $rows $lower width])}]
+            set y [expr {$edge($lower) - 0.85 - [extent $lower/gate] - 0.45}]
+        }
+        tie [expr {$kind eq "p" ? "n" : "p"}] -0.2 [expr {$width + 0.2}] $tie_y
+        if {$kind eq "n"} {
+            lappend vss_ties $tie_y
         } else {
-            set pins($net) [list $layer $x $y]
+            set vdd_tie $tie_y
+        }
+        foreach row [list $upper $lower] {
+            if {$row eq ""} {
+                continue
+            }
+            set offset($row) [list 0 $edge($row)]
+            set side [dict get $rows $row side]
+            set level 0
+            foreach net $nets($row/gate) {
+                set track($row/gate,$net) [expr {$edge($row) + $side * (0.85 + $level * $track_pitch)}]
+                incr level
+            }
+            set level 0
+            foreach net $nets($row/diffusion) {
+                set track($row/diffusion,$net) [expr {$edge($row) - $side * (0.45 + $level * $track_pitch)}]
+                incr level
+            }
+            box values 0 0 0 0
+            getcell row_$row child 0 0 parent 0 [um $edge($row)]
+            rails_to $row $edge($row) $tie_y
+        }
+        if {$kind eq "p"} {
+            set well_top [expr {$edge($upper) + 0.62}]
+            set well_bottom [expr {$edge($lower) - 0.62}]
+            rect nwell -0.82 $well_bottom [expr {$width + 0.82}] $well_top
         }
     }
 
-    # chain dummies to the trim array's vss pin in Metal2
-    lassign [dict get $trim_pins vss] - vss_x vss_y
-    set vss_x [expr {$vss_x + $trim_x}]
-    set vss_y [expr {$vss_y + $trim_y}]
-    lassign [dict get $chain tie] tie_x tie_y
-    set tie_x [expr {$tie_x + $chain_x}]
-    set tie_y [expr {$tie_y + $chain_y}]
-    rect m2 $vss_x [expr {$vss_y - $wire / 2.0}] [expr {$tie_x + $wire / 2.0}] [expr {$vss_y + $wire / 2.0}]
-    rect m2 [expr {$tie_x - $wire / 2.0}] $vss_y [expr {$tie_x + $wire / 2.0}] $tie_y
-
-    # every core port labelled in this cell
-    dict for {net pin} [dict get $bias pins] {
-        set pins($net) $pin
-    }
-    foreach net [subckt_ports $root/cir/namret_core.sp namret_core] {
-        if {![info exists pins($net)]} {
-            error "draw_core: port $net reaches neither part"
+    # trim rows
+    foreach row {trim_upper trim_lower} {
+        set head [dict get $rows $row head]
+        set above [expr {[llength $nets($row/above)] ? $head + 0.7 + [extent $row/above] + 0.45 : $head + 0.8}]
+        set below [expr {$head + 0.7 + [extent $row/below] + 0.45}]
+        set centre [expr {$y - $above}]
+        set offset($row) [list [expr {[dict get $rows $row width] / 2.0}] $centre]
+        box values 0 0 0 0
+        getcell row_$row child 0 0 parent [um [lindex $offset($row) 0]] [um $centre]
+        set level 0
+        foreach net $nets($row/above) {
+            set track($row/above,$net) [expr {$centre + $head + 0.7 + $level * $track_pitch}]
+            incr level
         }
-        pin_label $net {*}$pins($net)
+        set level 0
+        foreach net $nets($row/below) {
+            set track($row/below,$net) [expr {$centre - $head - 0.7 - $level * $track_pitch}]
+            incr level
+        }
+        set y [expr {$centre - $below}]
+    }
+
+    # long strips, their chain ends at the left, and the trim switches right of R16
+    set left 2.5
+    foreach row {fixed r16} {
+        set block [dict get $rows $row]
+        set centre [expr {$y - [dict get $block top] - 0.8}]
+        set offset($row) [list [expr {$left - [dict get $block left]}] $centre]
+        box values 0 0 0 0
+        getcell row_$row child 0 0 parent [um [lindex $offset($row) 0]] [um $centre]
+        set top_of($row) $y
+        set y [expr {$centre + [dict get $block bottom] - 0.8}]
+    }
+    set switch_x [expr {[lindex $offset(r16) 0] + [dict get $rows r16 width] / 2.0 + 1.5}]
+    set edge(switches) [expr {$top_of(r16) - 0.85 - [extent switches/gate] - 0.45}]
+    set offset(switches) [list $switch_x $edge(switches)]
+    box values 0 0 0 0
+    getcell row_switches child 0 0 parent [um $switch_x] [um $edge(switches)]
+    set level 0
+    foreach net $nets(switches/gate) {
+        set track(switches/gate,$net) [expr {$edge(switches) + 0.85 + $level * $track_pitch}]
+        incr level
+    }
+    set level 0
+    foreach net $nets(switches/diffusion) {
+        set track(switches/diffusion,$net) [expr {$edge(switches) - 0.45 - $level * $track_pitch}]
+        incr level
+    }
+    set reach [expr {max([dict get $rows switches tallest] + 0.82, 0.45 + [extent switches/diffusion] + 0.6)}]
+    set switch_tie [expr {$edge(switches) - $reach}]
+    set switch_right [expr {$switch_x + [dict get $rows switches width]}]
+    set vss_right [expr {$switch_right + 0.6}]
+    tie p [expr {$switch_x - 0.2}] [expr {$vss_right + 0.3}] $switch_tie
+    rails_to switches $edge(switches) $switch_tie $switch_x
+    set y [expr {min($y, $switch_tie - 0.65)}]
+
+    # terminals onto their tracks
+    set spine_order {ra r1 s1 vref pb cb ready pc ng en readyb hold n2 n3 n4 vss}
+    set index 0
+    foreach net $spine_order {
+        incr index
+        set spine_x($net) [expr {0.6 * $index - 0.3}]
+    }
+    foreach entry $terminals {
+        lassign $entry net x y0 y1 band
+        if {[dict get $count $net] < 2 && $net ni $ports} {
+            continue
+        }
+        set row [lindex [split $band /] 0]
+        lassign $offset($row) dx dy
+        set x [expr {$x + $dx}]
+        set y0 [expr {$y0 + $dy}]
+        set y1 [expr {$y1 + $dy}]
+        if {[string match */strip* $band]} {
+            set level $y0
+        } else {
+            set level $track($band,$net)
+        }
+        if {$level >= $y0 + 0.15 && $level <= $y1 - 0.15} {
+            drop $x $level metal1 metal2
+        } else {
+            if {$y1 - $y0 < 0.3} {
+                set from [expr {($y0 + $y1) / 2.0}]
+            } else {
+                set from [expr {$level < $y0 ? $y0 + 0.15 : $y1 - 0.15}]
+            }
+            drop $x $from metal1 metal2
+            rect metal2 [expr {$x - 0.15}] [expr {min($from, $level)}] [expr {$x + 0.15}] [expr {max($from, $level)}]
+        }
+        rect metal2 [expr {$x - 0.15}] [expr {$level - 0.25}] [expr {$x + 0.15}] [expr {$level + 0.25}]
+        drop $x $level metal2 metal3
+        dict lappend reach_of $net [list $level $x]
+    }
+
+    # switch columns carry the tap spines
+    foreach net [lrange $taps 0 end-1] column {0 1 2 3 4 5} {
+        set spine_x($net) [expr {$switch_x + 0.15 + $column * ([size rtrim/xs5 l] + $::contact_pitch)}]
+    }
+
+    # tracks, then spines down through them
+    foreach net [dict keys $reach_of] {
+        set levels [dict create]
+        foreach point [dict get $reach_of $net] {
+            dict lappend levels [lindex $point 0] [lindex $point 1]
+        }
+        set spine [info exists spine_x($net)]
+        if {!$spine && [dict size $levels] > 1} {
+            error "draw_core: $net has tracks at [dict size $levels] heights and no spine"
+        }
+        dict for {level xs} $levels {
+            if {$spine} {
+                lappend xs $spine_x($net)
+            }
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+            set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x0 + 0.6)}]
+            rect metal3 $x0 [expr {$level - 0.15}] $x1 [expr {$level + 0.15}]
+            if {$spine} {
+                drop $spine_x($net) $level metal3 metal4
+            }
+        }
+        set top_level($net) [tcl::mathfunc::max {*}[dict keys $levels]]
+        set bottom_level($net) [tcl::mathfunc::min {*}[dict keys $levels]]
+        set label_x($net) [expr {[lindex [dict get $levels $top_level($net)] 0]}]
+    }
+    foreach tie_y $vss_ties {
+        drop $spine_x(vss) $tie_y metal1 metal4
+        set top_level(vss) [expr {max($top_level(vss), $tie_y)}]
+        set bottom_level(vss) [expr {min($bottom_level(vss), $tie_y)}]
+    }
+    foreach net [array names spine_x] {
+        if {[info exists top_level($net)]} {
+            set x $spine_x($net)
+            rect metal4 [expr {$x - 0.15}] [expr {$bottom_level($net) - 0.15}] [expr {$x + 0.15}] [expr {$top_level($net) + 0.15}]
+        }
+    }
+
+    # the switch tie to the trim chain's vss end
+    set end_level $track(trim_lower/above,vss)
+    drop $vss_right $switch_tie metal1 metal4
+    rect metal4 [expr {$vss_right - 0.15}] [expr {$switch_tie - 0.15}] [expr {$vss_right + 0.15}] [expr {$end_level + 0.15}]
+    set end_x $vss_right
+    foreach point [dict get $reach_of vss] {
+        lassign $point level x
+        if {$level == $end_level} {
+            set end_x [expr {min($end_x, $x)}]
+        }
+    }
+    rect metal3 [expr {$end_x - 0.15}] [expr {$end_level - 0.15}] [expr {$vss_right + 0.15}] [expr {$end_level + 0.15}]
+    drop $vss_right $end_level metal3 metal4
+
+    # ports
+    foreach net $ports {
+        if {$net eq "vdd"} {
+            pin_label vdd metal1 0.0 $vdd_tie
+        } elseif {[info exists spine_x($net)]} {
+            set x $spine_x($net)
+            rect metal4 [expr {$x - 0.15}] $top_level($net) [expr {$x + 0.15}] [expr {$top_level($net) + 0.8}]
+            pin_label $net metal4 $x [expr {$top_level($net) + 0.65}]
+        } elseif {[info exists top_level($net)]} {
+            set x $label_x($net)
+            rect metal3 $x [expr {$top_level($net) - 0.15}] [expr {$x + 0.8}] [expr {$top_level($net) + 0.15}]
+            pin_label $net metal3 [expr {$x + 0.65}] $top_level($net)
+        } else {
+            error "draw_core: port $net reaches no device"
+        }
     }
 }
 
-# the MOS part alone, for its own checks: set bias_only before sourcing this file
-if {[info exists bias_only]} {
-    draw_bias 0 {}
-    return
-}
-if {[catch {
-    source [file join $root layout rtrim.tcl]
-    draw_core
-    file mkdir [file join $root build layout]
-    load namret_core
-    gds write [file join $root build layout namret_core_magic.gds]
-} problem]} {
-    puts stderr "namret_core.tcl: $problem"
-    exit 1
-}
-quit -noprompt
+write_block namret_core draw_core
