@@ -361,8 +361,8 @@ proc draw_core {} {
     mos_row_cell mirror 1 vdd
 
     # cascodes, kill switches, READY inverter and clamp release
-    item bmref/xm3 1 {pb pc} {pc}
-    item bmref/xm4 1 {cb ng} {pc}
+    item bmref/xm3 2 {pb pc pb} {pc pc} split 2
+    item bmref/xm4 2 {cb ng cb} {pc pc} split 2
     item bmref/xm25a 2 {pb vdd pc} {en en}
     item bmref/xm29 1 {readyb vdd} {ready}
     item bmref/xm35 1 {vdd hold} {ready} abut
@@ -437,7 +437,7 @@ proc draw_core {} {
     }
     foreach entry $terminals {
         lassign $entry net x y0 y1 band
-        if {[dict get $count $net] > 1 || $net in $ports} {
+        if {[dict get $count $net] > 1} {
             if {![info exists nets($band)]} {
                 set nets($band) {}
             }
@@ -525,7 +525,7 @@ proc draw_core {} {
     }
 
     # long strips, their chain ends at the left, and the trim switches right of R16
-    set left 2.5
+    set left 0.2
     foreach row {fixed r16} {
         set block [dict get $rows $row]
         set centre [expr {$y - [dict get $block top] - 0.8}]
@@ -567,14 +567,22 @@ proc draw_core {} {
     }
     foreach entry $terminals {
         lassign $entry net x y0 y1 band
-        if {[dict get $count $net] < 2 && $net ni $ports} {
-            continue
-        }
         set row [lindex [split $band /] 0]
         lassign $offset($row) dx dy
         set x [expr {$x + $dx}]
         set y0 [expr {$y0 + $dy}]
         set y1 [expr {$y1 + $dy}]
+        if {[dict get $count $net] < 2} {
+            # a port on one gate alone gets its pin beside the gate
+            if {$net in $ports} {
+                set outward [expr {[dict get $rows $row side] * 0.6}]
+                drop $x $y0 metal1 metal2
+                rect metal2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y0 + $outward}]
+                pin_label $net metal2 $x [expr {$y0 + $outward - 0.15 * $outward / abs($outward)}]
+                set pinned($net) 1
+            }
+            continue
+        }
         if {[string match */strip* $band]} {
             set level $y0
         } else {
@@ -654,8 +662,10 @@ proc draw_core {} {
 
     # ports
     foreach net $ports {
-        if {$net eq "vdd"} {
-            pin_label vdd metal1 0.0 $vdd_tie
+        if {[info exists pinned($net)]} {
+            continue
+        } elseif {$net eq "vdd"} {
+            pin_label vdd metal1 0.15 [expr {$vdd_tie + 0.45}]
         } elseif {[info exists spine_x($net)]} {
             set x $spine_x($net)
             rect metal4 [expr {$x - 0.15}] $top_level($net) [expr {$x + 0.15}] [expr {$top_level($net) + 0.8}]
