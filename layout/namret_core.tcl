@@ -14,11 +14,10 @@ proc size {key field} {
     return [dict get $::devices $key $field]
 }
 
-# hv MOS geometry of the kit's generator (um)
+# spacings (um)
 set contact_pitch 0.38
 set diffusion_gap 0.5
 set track_pitch 0.55
-set spine_pitch 0.6
 
 set cells [dict create]
 set items {}
@@ -66,11 +65,10 @@ proc item {key nf columns gates args} {
     lappend ::items [list $key $nf $columns $gates {*}$args]
 }
 
-# Lays out the pending items as one row. The gate-side diffusion edge is at edge, with gates
-# above it for side 1 and below it for side -1. Returns the row's extent {x1 bottom top}.
-proc mos_row {name x0 edge side rail {width_of {}}} {
+# Lays out the pending items as one row from x = 0. The gate-side diffusion edge is at edge, with
+# gates above it for side 1 and below it for side -1. Returns {width tallest}.
+proc mos_row {name edge side rail} {
     global items contact_pitch diffusion_gap
-    set x $x0
     set previous_right ""
     set tallest 0
     foreach entry $items {
@@ -85,12 +83,13 @@ proc mos_row {name x0 edge side rail {width_of {}}} {
         set w [expr {[size $key w] / ([dict exists $options split] ? [dict get $options split] : 1)}]
         set conn [expr {[llength [lsort -unique $gates]] == 1 && $nf > 1}]
         set cell [mos_cell $model $w $l $nf $side $conn]
+        # the generator draws L rounded up to 10 nm (2.855 um as 2.86 um), and its fingers follow
         set pitch [expr {ceil($l * 100 - 1e-6) / 100.0 + $contact_pitch}]
         set half [expr {$nf * $pitch / 2.0}]
         if {$abut && $previous_right ne ""} {
             set centre [expr {$previous_right + $half}]
         } elseif {$previous_right eq ""} {
-            set centre [expr {$x + $half + 0.15}]
+            set centre [expr {$half + 0.15}]
         } else {
             set centre [expr {$previous_right + 0.3 + $diffusion_gap + $half}]
         }
@@ -120,7 +119,6 @@ proc mos_row {name x0 edge side rail {width_of {}}} {
         }
 
         # gates
-        set gate_y [expr {$edge + $side * 0.22}]
         for {set finger 0} {$finger < $nf} {incr finger} {
             set gx [expr {$centre + ($finger + 0.5 - $nf / 2.0) * $pitch}]
             set net [lindex $gates $finger]
@@ -147,23 +145,6 @@ proc mos_row {name x0 edge side rail {width_of {}}} {
     }
     set items {}
     return [list [expr {$previous_right + 0.15}] $tallest]
-}
-
-# Tracks of one band: the band's nets in the order they first appear, from base outward
-proc band_tracks {band base direction} {
-    set nets {}
-    foreach entry $::terminals {
-        lassign $entry net x y0 y1 name
-        if {$name eq $band && $net ni $nets} {
-            lappend nets $net
-        }
-    }
-    set level 0
-    foreach net $nets {
-        set ::track($band,$net) [expr {$base + $direction * $level * $::track_pitch}]
-        incr level
-    }
-    return [expr {$base + $direction * max(0, [llength $nets] - 1) * $::track_pitch}]
 }
 
 # Substrate or well tie strip on the rail, from x0 to x1 at y
@@ -195,7 +176,7 @@ proc rails_to {row edge y {dx 0}} {
 proc mos_row_cell {name side rail} {
     cellname create row_$name
     load row_$name
-    lassign [mos_row $name 0 0 $side $rail] width tallest
+    lassign [mos_row $name 0 $side $rail] width tallest
     dict set ::rows $name [dict create side $side width $width tallest $tallest]
 }
 
@@ -240,7 +221,7 @@ proc trim_row {name key nets} {
             lappend drawn [list $net $node]
         }
     }
-    dict set ::rows $name [dict create width [expr {$strips * $pitch}] head $head taps $drawn]
+    dict set ::rows $name [dict create width [expr {$strips * $pitch}] head $head taps $drawn strip_length $l]
 }
 
 # Long strips lying along x, stacked at their pitch, a shorted dummy above and below.
@@ -306,8 +287,10 @@ proc check_centroids {} {
     }
 }
 
-# Units and heads of each trim bit as drawn between its taps, against the binary weights
+# Units and heads of each trim bit as drawn between its taps, against the binary weights.
+# Each strip has two heads, and a strip longer than the unit would hold several units.
 proc check_trim_units {} {
+    set unit_length [size rtrim/xru0_0 l]
     set previous ""
     foreach row {trim_upper trim_lower} {
         foreach tap [dict get $::rows $row taps] {
@@ -315,10 +298,11 @@ proc check_trim_units {} {
             if {$previous ne "" && [lindex $previous 0] ne $net} {
                 lassign $previous start_net start_node start_row
                 if {$start_row eq $row} {
-                    set units [expr {$node - $start_node}]
+                    set strips [expr {$node - $start_node}]
+                    set units [expr {$strips * round([dict get $::rows $row strip_length] / $unit_length)}]
+                    set heads [expr {2 * $strips}]
                     regexp {t(\d+)} $start_net -> upper
                     set bit [expr {$upper - 1}]
-                    set heads [expr {2 * $units}]
                     set weight [expr {1 << $bit}]
                     puts [format "trim bit %d: %2d units, %2d heads (weight %2d)" $bit $units $heads $weight]
                     if {$units != $weight || $heads != 2 * $weight} {
@@ -423,7 +407,7 @@ proc draw_core {} {
     cellname create namret_core
     load namret_core
 
-    # nets that need wiring: more than one terminal, or a port
+    # nets with more than one terminal need wiring
     set ports [subckt_ports $::root/cir/namret_core.sp namret_core]
     foreach entry $terminals {
         dict incr count [lindex $entry 0]
@@ -446,9 +430,62 @@ proc draw_core {} {
             }
         }
     }
+
+    # spines: amid each net's terminals, and on the switch columns for the trim taps
+    array set spine_x {
+        vss 0.9 ra 5.4 ng 8.6 vref 10.0 pb 11.0 cb 12.2 pc 13.4 ready 15.0 hold 16.7 r1 17.3
+        n4 18.3 s1 19.7 n2 22.9 readyb 26.5 en 30.0 n3 33.6
+    }
+    set left 0.2
+    set switch_x [expr {$left + [dict get $rows r16 width] + 1.5}]
+    foreach net [lrange $taps 0 end-1] column {0 1 2 3 4 5} {
+        set spine_x($net) [expr {$switch_x + 0.15 + $column * ([size rtrim/xs5 l] + $::contact_pitch)}]
+    }
+
+    # nets of a band share a track where their spans leave a gap
+    set shift [dict create switches $switch_x trim_upper [expr {[dict get $rows trim_upper width] / 2.0}] \
+                   trim_lower [expr {[dict get $rows trim_lower width] / 2.0}]]
+    foreach entry $terminals {
+        lassign $entry net x y0 y1 band
+        set row [lindex [split $band /] 0]
+        if {[dict exists $shift $row]} {
+            set x [expr {$x + [dict get $shift $row]}]
+        }
+        lappend span_xs($band,$net) $x
+    }
+    foreach band [array names nets] {
+        set spans {}
+        foreach net $nets($band) {
+            set xs $span_xs($band,$net)
+            if {[info exists spine_x($net)]} {
+                lappend xs $spine_x($net)
+            }
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+            set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x0 + 0.6)}]
+            lappend spans [list $net $x0 $x1]
+        }
+        set ends {}
+        foreach span [lsort -real -index 1 $spans] {
+            lassign $span net x0 x1
+            set chosen [llength $ends]
+            for {set index 0} {$index < [llength $ends]} {incr index} {
+                if {[lindex $ends $index] + 0.3 <= $x0} {
+                    set chosen $index
+                    break
+                }
+            }
+            if {$chosen == [llength $ends]} {
+                lappend ends $x1
+            } else {
+                lset ends $chosen $x1
+            }
+            set lane($band,$net) $chosen
+        }
+        set lanes($band) [llength $ends]
+    }
     proc extent {band} {
-        upvar nets nets
-        return [expr {max(0, [llength $nets($band)] - 1) * $::track_pitch}]
+        upvar lanes lanes
+        return [expr {max(0, $lanes($band) - 1) * $::track_pitch}]
     }
 
     # vertical stack from the top: tiers of MOS rows around a shared tie, then the resistors
@@ -481,15 +518,11 @@ proc draw_core {} {
             }
             set offset($row) [list 0 $edge($row)]
             set side [dict get $rows $row side]
-            set level 0
             foreach net $nets($row/gate) {
-                set track($row/gate,$net) [expr {$edge($row) + $side * (0.85 + $level * $track_pitch)}]
-                incr level
+                set track($row/gate,$net) [expr {$edge($row) + $side * (0.85 + $lane($row/gate,$net) * $track_pitch)}]
             }
-            set level 0
             foreach net $nets($row/diffusion) {
-                set track($row/diffusion,$net) [expr {$edge($row) - $side * (0.45 + $level * $track_pitch)}]
-                incr level
+                set track($row/diffusion,$net) [expr {$edge($row) - $side * (0.45 + $lane($row/diffusion,$net) * $track_pitch)}]
             }
             box values 0 0 0 0
             getcell row_$row child 0 0 parent 0 [um $edge($row)]
@@ -511,21 +544,16 @@ proc draw_core {} {
         set offset($row) [list [expr {[dict get $rows $row width] / 2.0}] $centre]
         box values 0 0 0 0
         getcell row_$row child 0 0 parent [um [lindex $offset($row) 0]] [um $centre]
-        set level 0
         foreach net $nets($row/above) {
-            set track($row/above,$net) [expr {$centre + $head + 0.7 + $level * $track_pitch}]
-            incr level
+            set track($row/above,$net) [expr {$centre + $head + 0.7 + $lane($row/above,$net) * $track_pitch}]
         }
-        set level 0
         foreach net $nets($row/below) {
-            set track($row/below,$net) [expr {$centre - $head - 0.7 - $level * $track_pitch}]
-            incr level
+            set track($row/below,$net) [expr {$centre - $head - 0.7 - $lane($row/below,$net) * $track_pitch}]
         }
         set y [expr {$centre - $below}]
     }
 
     # long strips, their chain ends at the left, and the trim switches right of R16
-    set left 0.2
     foreach row {fixed r16} {
         set block [dict get $rows $row]
         set centre [expr {$y - [dict get $block top] - 0.8}]
@@ -535,20 +563,15 @@ proc draw_core {} {
         set top_of($row) $y
         set y [expr {$centre + [dict get $block bottom] - 0.8}]
     }
-    set switch_x [expr {[lindex $offset(r16) 0] + [dict get $rows r16 width] / 2.0 + 1.5}]
     set edge(switches) [expr {$top_of(r16) - 0.85 - [extent switches/gate] - 0.45}]
     set offset(switches) [list $switch_x $edge(switches)]
     box values 0 0 0 0
     getcell row_switches child 0 0 parent [um $switch_x] [um $edge(switches)]
-    set level 0
     foreach net $nets(switches/gate) {
-        set track(switches/gate,$net) [expr {$edge(switches) + 0.85 + $level * $track_pitch}]
-        incr level
+        set track(switches/gate,$net) [expr {$edge(switches) + 0.85 + $lane(switches/gate,$net) * $track_pitch}]
     }
-    set level 0
     foreach net $nets(switches/diffusion) {
-        set track(switches/diffusion,$net) [expr {$edge(switches) - 0.45 - $level * $track_pitch}]
-        incr level
+        set track(switches/diffusion,$net) [expr {$edge(switches) - 0.45 - $lane(switches/diffusion,$net) * $track_pitch}]
     }
     set reach [expr {max([dict get $rows switches tallest] + 0.82, 0.45 + [extent switches/diffusion] + 0.6)}]
     set switch_tie [expr {$edge(switches) - $reach}]
@@ -559,12 +582,6 @@ proc draw_core {} {
     set y [expr {min($y, $switch_tie - 0.65)}]
 
     # terminals onto their tracks
-    set spine_order {ra r1 s1 vref pb cb ready pc ng en readyb hold n2 n3 n4 vss}
-    set index 0
-    foreach net $spine_order {
-        incr index
-        set spine_x($net) [expr {0.6 * $index - 0.3}]
-    }
     foreach entry $terminals {
         lassign $entry net x y0 y1 band
         set row [lindex [split $band /] 0]
@@ -602,11 +619,6 @@ proc draw_core {} {
         rect metal2 [expr {$x - 0.15}] [expr {$level - 0.25}] [expr {$x + 0.15}] [expr {$level + 0.25}]
         drop $x $level metal2 metal3
         dict lappend reach_of $net [list $level $x]
-    }
-
-    # switch columns carry the tap spines
-    foreach net [lrange $taps 0 end-1] column {0 1 2 3 4 5} {
-        set spine_x($net) [expr {$switch_x + 0.15 + $column * ([size rtrim/xs5 l] + $::contact_pitch)}]
     }
 
     # tracks, then spines down through them
