@@ -592,10 +592,10 @@ proc draw_core {} {
         if {[dict get $count $net] < 2} {
             # a port on one gate alone gets its pin beside the gate
             if {$net in $ports} {
-                set outward [expr {[dict get $rows $row side] * 0.6}]
+                set side [dict get $rows $row side]
                 drop $x $y0 metal1 metal2
-                rect metal2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y0 + $outward}]
-                pin_label $net metal2 $x [expr {$y0 + $outward - 0.15 * $outward / abs($outward)}]
+                rect metal2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y0 + $side * 0.6}]
+                pin_label $net metal2 $x [expr {$y0 + $side * 0.45}]
                 set pinned($net) 1
             }
             continue
