@@ -173,14 +173,14 @@ Levels
 SEL   Level  Branch (W / L)                                      Code at tt
 ====  =====  ==================================================  ============
 0     1.0 V  saturated over triode, 1 um / 4.86 um each          21
-1     1.5 V  saturated over triode, 1 um / 2.855 um, over 514    27
-             um of rhigh (R16)
+1     1.5 V  saturated over triode, 1 um / 2.855 um, over 234    27
+             um of 0.5 um rhigh (R16)
 2     1.8 V  two stacked saturated, 1 um / 2.86 um               22
 3     2.0 V  two stacked saturated, 1 um / 5 um                  21
 4     2.5 V  two stacked saturated, 1 um / 14.12 um              20
 ====  =====  ==================================================  ============
 
-R is 104 kOhm of rppd (four 100 um strips) in series with 63 binary-weighted units of rhigh, each
+R is 104 kOhm of rppd (four 0.5 by 50.455 um strips) in series with 63 binary-weighted units of rhigh, each
 2.6 um long (about 3.5 kOhm), and each bit is shorted by an NMOS switch when it is 0. The rppd part
 narrows the resistor corner's spread to about ±10 % and lowers the current's temperature coefficient.
 R16 takes about half a volt of the 1.5 V level off its pair, whose overdrive alone drifted +8.7 %.
@@ -459,7 +459,7 @@ stopped (see Simulation cost and the pending list).
    * - Core area
      - bounding box
      -
-     - 14304
+     - 3246
      -
      - um2
      - reported
@@ -538,19 +538,28 @@ Layout
 
 .. image:: plots/namret_core_layout.png
 
-The drawn core (bias, trim array and reference array) measures 14,304 um2, with zero DRC errors and an LVS
-match in ``signoff run signoff/namret_core.toml``. It is placed by
-``layout/namret_core.tcl`` in Magic from the kit's device generators, with the sizes read from the
-schematic netlists. The PMOS mirror (two fingers each of M1, M2, M24 and M26, mirrored about one centre) is one
-common-centroid row with dummies at its ends. The layout script prints each device's centroid in that
-row and stops the build where M1's and M2's differ by more than 0.05 um, and all four devices now share
-one centroid. M3 and M4 sit side by side, and M7 sits among the four M8
-units in a 1:4 centroid with dummies. The 63 trim units form one array with a dummy at each end, the
-fixed rppd strips are cut like their neighbours, and R16's six strips run beside the trim array with a
-dummy at each end. Every port is labelled on metal in the top cell. ``scripts/kit_rules.py`` counts 0
-N+ areas outside a well further than 20 um from a substrate tie and 0 wide-line spacing violations. The
-bias core starts within 1.41 us of the later of ON and VDD at 3.0 V on the extracted netlist at
-every locked corner (``core_startup``).
+The drawn core (bias, trim array and reference array) measures 3,246 um2, with zero DRC errors and an LVS
+match in ``signoff run signoff/namret_core.toml``. ``layout/namret_core.tcl`` places every device by hand
+in Magic from the kit's device generators, with the sizes read from the schematic netlists. The fingers
+of one device and the series stacks of the level branches share diffusion, and each pair of MOS rows
+shares one substrate or well tie between them. Each row carries its own Metal3 tracks along its
+diffusion and gates, and Metal4 spines run over the rows to join them.
+
+The PMOS mirror row holds two fingers each of M1, M2, M24 and M26, mirrored about one centre: M2's two
+fingers share a source at the centre, M1 and M26 share sources in pairs on either side, and M24 sits
+outside them with a dummy at each end. The script prints each device's centroid in that row and stops
+the build where M1's and M2's differ by more than 0.05 um; all four share one centroid. M7 sits between
+the two pairs of M8 fingers in the 1:4 row, with a dummy at each end.
+
+Each of the 63 trim units is a strip of its own with its own two heads, so every LSB carries the same
+head resistance. The units run in two rows with a dummy at each end, and the script prints the units
+and heads it drew for each bit and stops the build where they differ from the binary weights. The fixed
+rppd part and R16 are minimum-width (0.5 um) strips lying along the block, four and six of them, each
+with a shorted dummy above and below. Every port is labelled on metal in the top cell.
+``scripts/kit_rules.py`` counts 0 N+ areas further than 20 um from a substrate tie and 0 wide-line
+spacing violations. The bias core starts within 2.33 us of the later of ON and VDD at 3.0 V on the
+extracted netlist at every locked corner (``core_startup``, slowest at slow with ON rising on a steady
+supply).
 
 Curves
 ------

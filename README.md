@@ -67,7 +67,7 @@ schematic, with the wiring between blocks estimated.
 | Model against the extracted core, 0 to 70 C | ±1 % | -0.17 % | `namret`, `model` |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | `namret`, `logic` |
 | Routed logic: violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 18.38 ns, 0.126 ns | `namret`, `flow` |
-| Drawn core: DRC, LVS, area | 0, match | 0, match, 14,304 um2 | `namret_core` |
+| Drawn core: DRC, LVS, area | 0, match | 0, match, 3,246 um2 | `namret_core` |
 
 The stretch rows are printed and gate nothing: drift within ±4 % is missed (+4.91 %), and the OFF current
 within 1 nA is met (0.92 nA).
