@@ -70,6 +70,7 @@ proc subckt_ports {path name} {
 
 # Writes the open top cell as build/layout/NAME_magic.gds, or exits with the error of the script's body
 proc write_block {name body} {
+    set ::block $name
     if {[catch {
         uplevel #0 $body
         file mkdir [file join $::root build layout]
@@ -80,4 +81,71 @@ proc write_block {name body} {
         exit 1
     }
     quit -noprompt
+}
+
+# One generated kit device, its cell named after the block and the device because the generator's
+# short hashed names can collide and then hand back an older cell. Options are the generator's
+# (w is per finger). Returns the cell and its contact points about the cell's origin:
+# {cell C diffusions {x ...} sd_y Y gates {x ...} gate_y Y bottom Y top Y left X right X}.
+proc device {name model args} {
+    set parent $::block
+    set options [dict merge {m 1 nf 1 topc 1 botc 0 guard 0 conn_gates 0} $args]
+    set generated [magic::gencell_makecell sg13g2::$model {*}$options]
+    set cell "${parent}_$name"
+    cellname rename $generated $cell
+    load $cell
+    select top cell
+    lassign [box values] left bottom right top
+    select clear
+    set nf [dict get $options nf]
+    set suffix [expr {$nf > 1 ? 0 : ""}]
+    findlabel D$suffix
+    lassign [box values] first_x sd_y
+    findlabel G$suffix
+    lassign [box values] gate_x gate_y
+    load $parent
+
+    set pitch [expr {2.0 * ($gate_x - $first_x)}]
+    set diffusions {}
+    set gates {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        lappend diffusions [expr {$first_x + $index * $pitch}]
+        if {$index < $nf} {
+            lappend gates [expr {$gate_x + $index * $pitch}]
+        }
+    }
+    return [dict create cell $cell diffusions $diffusions sd_y $sd_y gates $gates gate_y $gate_y \
+        bottom $bottom top $top left $left right $right]
+}
+
+# Places a device's origin at (x, y) and returns its contact points there
+proc place {device x y} {
+    set x [snap $x]
+    set y [snap $y]
+    box values 0 0 0 0
+    getcell [dict get $device cell] child 0 0 parent [um $x] [um $y]
+    set placed $device
+    dict set placed diffusions [lmap value [dict get $device diffusions] {expr {$x + $value}}]
+    dict set placed gates [lmap value [dict get $device gates] {expr {$x + $value}}]
+    foreach key {sd_y gate_y bottom top} {
+        dict set placed $key [expr {$y + [dict get $device $key]}]
+    }
+    foreach key {left right} {
+        dict set placed $key [expr {$x + [dict get $device $key]}]
+    }
+    return $placed
+}
+
+# Substrate (p) or well (n) tie of hv diffusion, contacted along its length and covered in Metal1
+proc tap {kind x0 y0 x1 y1} {
+    lassign [expr {$kind eq "p" ? {hvpsd hvpsc} : {hvnsd hvnsc}}] diffusion contact
+    rect $diffusion $x0 $y0 $x1 $y1
+    if {$x1 - $x0 > $y1 - $y0} {
+        set middle [expr {($y0 + $y1) / 2.0}]
+        rect $contact [expr {$x0 + 0.07}] [expr {$middle - 0.08}] [expr {$x1 - 0.07}] [expr {$middle + 0.08}]
+    } else {
+        set middle [expr {($x0 + $x1) / 2.0}]
+        rect $contact [expr {$middle - 0.08}] [expr {$y0 + 0.07}] [expr {$middle + 0.08}] [expr {$y1 - 0.07}]
+    }
+    rect m1 $x0 $y0 $x1 $y1
 }
