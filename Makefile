@@ -70,7 +70,7 @@ BLOCK_GDS := $(BLOCKS:%=$(BUILD)/layout/%.gds)
 
 layout: $(CORE_GDS) $(BLOCK_GDS)
 
-$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/netlist.tcl layout/rows.tcl layout/resistor_layers.py cir/%.sp
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/netlist.tcl layout/resistor_layers.py cir/%.sp
 	rm -f $(BUILD)/layout/$*_magic.gds $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	$(KLAYOUT_PY) layout/resistor_layers.py $(BUILD)/layout/$*_magic.gds $@

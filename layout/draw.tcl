@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout netlist.tcl]
 
+# A block's body runs at the global level, where a variable of these names would replace them
 set wire 0.3
 set metals {metal1 metal2 metal3 metal4 metal5}
 set vias {via1 via2 via3 via4}
@@ -88,10 +89,9 @@ proc write_block {name body} {
 # (w is per finger). Returns the cell and its contact points about the cell's origin:
 # {cell C diffusions {x ...} sd_y Y gates {x ...} gate_y Y bottom Y top Y left X right X}.
 proc device {name model args} {
-    set parent $::block
     set options [dict merge {m 1 nf 1 topc 1 botc 0 guard 0 conn_gates 0} $args]
     set generated [magic::gencell_makecell sg13g2::$model {*}$options]
-    set cell "${parent}_$name"
+    set cell "${::block}_$name"
     cellname rename $generated $cell
     load $cell
     select top cell
@@ -103,7 +103,7 @@ proc device {name model args} {
     lassign [box values] first_x sd_y
     findlabel G$suffix
     lassign [box values] gate_x gate_y
-    load $parent
+    load $::block
 
     set pitch [expr {2.0 * ($gate_x - $first_x)}]
     set diffusions {}
