@@ -8,7 +8,7 @@
 * too small", and the same draws ran through with the same edges written in the netlist. As in the
 * sequencer, a trim bit moves on a rising clock edge and CMP is sampled 6 us later, 8 us a bit. KLU
 * factors this circuit about four times faster than the default solver.
-.options method=gear reltol=1e-3 klu cshunt=1e-17
+.options method=gear reltol=1e-3 klu cshunt=1e-17 rshunt=1e12
 
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
