@@ -84,10 +84,13 @@ $(CORE_GDS): layout/namret_core.tcl layout/draw.tcl layout/netlist.tcl layout/re
 plots: $(PYTHON)
 	cd scripts && ../$(PYTHON) plots.py ../build/signoff/namret/spec --out ../doc/plots
 
-layout-plot: doc/plots/namret_core_layout.png
+layout-plot: doc/plots/namret_core_layout.png $(BLOCKS:%=doc/plots/%_layout.png)
 
 doc/plots/namret_core_layout.png: $(CORE_GDS) layout/plot.py
 	klayout -zz -rd gds=$(CORE_GDS) -rd png=$@ -r layout/plot.py
+
+doc/plots/%_layout.png: $(BUILD)/layout/%.gds layout/plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd cell=$* -rd size=500 -r layout/plot.py
 
 # Model fitted at each locked corner by the model bench, then swept over every code, outside CI
 MODEL_CORNERS := tt slow fast

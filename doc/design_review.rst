@@ -7,8 +7,8 @@ concrete case, what was done about it, and the bench and row that now cover it. 
 rows 18 to 24. Two later changes of structure, the degenerated 1.5 V branch and the VREF pin switch, had
 their own review, whose findings are rows 25 to 33. The review of the release found rows 34 to 40, and
 the review of the plan that followed rows 41 to 45. Rows 51 on come from the review of the fail-safe
-sequence and the buffered divider as built. Rows 46 to 50 are kept for the compact core's plan, which is
-later work.
+sequence and the buffered divider as built. The review of the plan for the compact core and the drawn
+blocks found rows 46 to 50, which stand after row 45.
 
 .. list-table::
    :header-rows: 1
@@ -283,8 +283,10 @@ later work.
    * - 38
      - The drawn core's box of 13,832 um2 holds 8.9 % device bodies.
      - minor
-     - Waits for the compact core, which is later work.
-     - The ``area`` row prints the core's box.
+     - The core is redrawn by hand placement with shared diffusion, wiring over the devices and narrow
+       resistor strips (row 48), 3,246 um2.
+     - ``core_area`` in ``signoff/namret_core.toml`` (at most 4,000 um2), and ``core_area_goal``, a
+       stretch row at the 1,350 um2 of the small trimmed references.
    * - 39
      - The current after DONE reached 3.0 to 4.02 uA at fast and 4.10 uA at ff with wcs resistors,
        against 2.48 uA at tt.
@@ -334,6 +336,49 @@ later work.
      - Waits for the recall mode and its power-on reset, which are later work. The logic has no
        power-on reset today, and the shifters' latches keep EN, TRIM and LVL through a VDDL dip.
      - None yet.
+   * - 46
+     - Removing a block's estimated wire loads reaches every configuration that still simulates its
+       schematic. ``crossings.toml`` gave a layout only for the core, so once the comparator, the divider
+       and the up-shifter lost their loads the crossings would simulate them with neither loads nor
+       extraction, and the core's start-up bench holds an up-shifter too. A layout key with no build rule
+       fails every bench that holds the block.
+     - serious
+     - One unlocked file of cell entries (``signoff/cells.toml``) lists every drawn leaf cell with its
+       layout and is included by ``namret.toml``, ``crossings.toml``, ``namret_core.toml`` and
+       ``blocks.toml``. ``make layout`` builds every block's GDS, and every make target that simulates
+       depends on them.
+     - ``signoff/crossings.toml`` and ``core_running`` in ``signoff/namret_core.toml``, on extracted
+       blocks.
+   * - 47
+     - CI was already over its CPU budget before six more configurations would each add DRC, LVS and
+       extraction at a fixed cost, with the slow corner's 1 ms ramp starting later still.
+     - serious
+     - One configuration of kind analog for the six blocks (``signoff/blocks.toml``), one row on each
+       block alone. The whole-circuit benches use KLU.
+     - The datasheet's simulation cost gives each configuration's user time.
+   * - 48
+     - The area goal cannot be met at the old sizes: device bodies of 1,227 um2, with the long resistors
+       at 62 % of them, and the divider and supply sense strings alone larger than the core's target.
+     - serious
+     - The fixed rppd part and R16 are drawn as 0.5 um strips, with drift, line, mismatch and noise rerun.
+       The datasheet gives the analog area by block with its sum.
+     - ``core_area`` (3,246 um2 against 4,000), ``core_area_goal`` (stretch, 1,350 um2), the datasheet's
+       area table.
+   * - 49
+     - A trim bit drawn as one continuous strip passes LVS and breaks monotonicity, because a unit of 2.6
+       squares carries about 12 % of its resistance in its heads, so code 32 would fall 2.6 LSB below code
+       31. LVS merges series resistors and does not compare bodies.
+     - serious
+     - Every unit is a strip of its own with its own heads. The layout script prints each bit's unit and
+       head count and fails the build where they differ from the binary weights.
+     - ``make layout`` (the core's build stops on a wrong count).
+   * - 50
+     - The wiring between blocks stays a hand estimate in ``cir/namret_analog.sp`` (10 fF on the tap, 5 fF
+       on the sense, the trim lines) until the macro is assembled, so not every net of a whole-circuit
+       bench is extracted.
+     - minor
+     - Figures of the whole circuit say "blocks extracted, wiring between blocks estimated".
+     - README and the datasheet.
    * - 51
      - The pin saw the core's VREF node before DONE on two paths that drop EN and ENC on one edge. The
        bounded wait timed out at slow with READY already in its synchroniser, threw a running core away

@@ -40,5 +40,9 @@ if window:
 else:
     box = layout.cell(cell).dbbox().enlarged(2.0, 2.0)
 view.zoom_box(box)
-height = max(200, round(size * box.height() / box.width()))
-view.save_image_with_options(png, size, height, 0, 0, 0, box, False)
+# the longer side gets the size
+if box.width() >= box.height():
+    width, height = size, max(120, round(size * box.height() / box.width()))
+else:
+    width, height = max(120, round(size * box.width() / box.height())), size
+view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
