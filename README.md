@@ -83,8 +83,8 @@ make logic              # the sequencer's bench against a model of the analog si
 make test               # the measurement scripts' tests
 make flow               # the calibration logic through the kit's OpenROAD flow, with violations and slack
 make model-sweep        # the behavioural model over every trim code at tt, slow and fast (outside CI)
-make layout             # the drawn core's GDS from layout/namret_core.tcl, in build/layout (cal-tt and signoff build it too)
-make plots layout-plot  # the datasheet's curves from the last whole run, and the layout plot
+make layout             # every drawn block's GDS from its script in layout/, in build/layout (cal-tt and signoff build them too)
+make plots layout-plot  # the datasheet's curves from the last whole run, and the layout plot of every drawn block
 make crossings-blocks   # each block's shortest bench at the five crossings (outside CI)
 ```
 
@@ -94,10 +94,12 @@ make crossings-blocks   # each block's shortest bench at the five crossings (out
 
 The project needs the `signoff` command, which is installed on the project's machines and is not part
 of this repository. It runs every bench at the locked corners, holds each figure to the specification,
-and ends with one verdict line. Three configurations are signed off: `signoff/namret.toml` (the whole
-macro, kind models), `signoff/namret_core.toml` (the drawn core: DRC, LVS, extraction, start-up and two
-kit rules measured by `scripts/kit_rules.py`) and `signoff/crossings.toml` (the project's own limits at
-the corners where the MOS and resistor corners cross). Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
+and ends with one verdict line. Four configurations are signed off: `signoff/namret.toml` (the whole
+macro, kind models), `signoff/namret_core.toml` (the drawn core: DRC, LVS, extraction, start-up, area
+and two kit rules measured by `scripts/kit_rules.py`), `signoff/blocks.toml` (the other drawn analog
+blocks, each alone with one row on it) and `signoff/crossings.toml` (the project's own limits at the
+corners where the MOS and resistor corners cross). `signoff/cells.toml` lists every drawn cell with its
+layout, and each configuration includes it, so that every bench simulates the extracted blocks. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
 
 ## Layout of the repository
@@ -106,7 +108,7 @@ that failed is on the pending list.
 |---|---|
 | `cir/` | one SPICE subcircuit a block, and the levels `namret_core`, `namret_analog` and `namret` |
 | `rtl/` | the calibration sequencer and its co-simulation wrapper |
-| `layout/` | the Magic Tcl script that draws the core, and the layer and plot helpers |
+| `layout/` | one Magic Tcl script a drawn block, the drawing primitives they share, and the layer and plot helpers |
 | `model/` | the behavioural model of the core in Verilog-A, compiled by OpenVAF |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and run script |
 | `benches/` | ngspice testbenches, one a bench of `signoff/namret.toml`, and in `benches/logic/` the sequencer's Icarus benches |
