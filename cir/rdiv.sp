@@ -4,34 +4,33 @@
 + lvlb0 lvlb1 lvlb2 lvlb3 lvlb4 vdd vss
 
 * string, node sK sits K units above VSS
-XRtop top s25 vss rhigh w=0.5u l=65.11u b=0  $ up to 25.7132 units
-XRs25 s25 fnorm vss rhigh w=0.5u l=9.81u b=0  $ up to 25.0000 units
-XRfnorm fnorm fhi vss rhigh w=0.5u l=76.22u b=0  $ up to 24.8925 units
-XRfhi fhi s24 vss rhigh w=0.5u l=5.27u b=0  $ up to 24.0577 units
-XR24 s24 s23 vss rhigh w=0.5u l=91.3u b=0  $ the 296 kOhm of a 1 x 200 um unit (0.08 um of width is lost) in a quarter of the area, since the kit's mismatch depends on area alone
-XR23 s23 s22 vss rhigh w=0.5u l=91.3u b=0
-XR22 s22 s21 vss rhigh w=0.5u l=91.3u b=0
-XR21 s21 s20 vss rhigh w=0.5u l=91.3u b=0
-XR20 s20 s19 vss rhigh w=0.5u l=91.3u b=0
-XR19 s19 s18 vss rhigh w=0.5u l=91.3u b=0
-XR18 s18 s17 vss rhigh w=0.5u l=91.3u b=0
-XR17 s17 s16 vss rhigh w=0.5u l=91.3u b=0
-XR16 s16 s15 vss rhigh w=0.5u l=91.3u b=0
-XR15 s15 s14 vss rhigh w=0.5u l=91.3u b=0
-XR14 s14 s13 vss rhigh w=0.5u l=91.3u b=0
-XR13 s13 s12 vss rhigh w=0.5u l=91.3u b=0
-XR12 s12 s11 vss rhigh w=0.5u l=91.3u b=0
-XR11 s11 s10 vss rhigh w=0.5u l=91.3u b=0
-XR10 s10 s9 vss rhigh w=0.5u l=91.3u b=0
-XR9 s9 s8 vss rhigh w=0.5u l=91.3u b=0
-XR8 s8 s7 vss rhigh w=0.5u l=91.3u b=0
-XR7 s7 s6 vss rhigh w=0.5u l=91.3u b=0
-XR6 s6 s5 vss rhigh w=0.5u l=91.3u b=0
-XR5 s5 s4 vss rhigh w=0.5u l=91.3u b=0
-XR4 s4 s3 vss rhigh w=0.5u l=91.3u b=0
-XR3 s3 s2 vss rhigh w=0.5u l=91.3u b=0
-XR2 s2 s1 vss rhigh w=0.5u l=91.3u b=0
-XR1 s1 vss vss rhigh w=0.5u l=91.3u b=0
+XRtop top s25 vss rhigh w=1u l=55.29u b=0  $ up to 25.6505 units
+XRs25 s25 fnorm vss rhigh w=1u l=18.44u b=0  $ up to 25.0000 units
+XRfnorm fnorm fhi vss rhigh w=1u l=80.99u b=0  $ up to 24.7831 units
+XRfhi fhi s23 vss rhigh w=1u l=70.57u b=0  $ up to 23.8303 units
+XR23 s23 s22 vss rhigh w=1u l=85u b=0  $ the shortest 1 um unit that holds the 1.0 V tap within 0.5 % at 3 sigma of mismatch
+XR22 s22 s21 vss rhigh w=1u l=85u b=0
+XR21 s21 s20 vss rhigh w=1u l=85u b=0
+XR20 s20 s19 vss rhigh w=1u l=85u b=0
+XR19 s19 s18 vss rhigh w=1u l=85u b=0
+XR18 s18 s17 vss rhigh w=1u l=85u b=0
+XR17 s17 s16 vss rhigh w=1u l=85u b=0
+XR16 s16 s15 vss rhigh w=1u l=85u b=0
+XR15 s15 s14 vss rhigh w=1u l=85u b=0
+XR14 s14 s13 vss rhigh w=1u l=85u b=0
+XR13 s13 s12 vss rhigh w=1u l=85u b=0
+XR12 s12 s11 vss rhigh w=1u l=85u b=0
+XR11 s11 s10 vss rhigh w=1u l=85u b=0
+XR10 s10 s9 vss rhigh w=1u l=85u b=0
+XR9 s9 s8 vss rhigh w=1u l=85u b=0
+XR8 s8 s7 vss rhigh w=1u l=85u b=0
+XR7 s7 s6 vss rhigh w=1u l=85u b=0
+XR6 s6 s5 vss rhigh w=1u l=85u b=0
+XR5 s5 s4 vss rhigh w=1u l=85u b=0
+XR4 s4 s3 vss rhigh w=1u l=85u b=0
+XR3 s3 s2 vss rhigh w=1u l=85u b=0
+XR2 s2 s1 vss rhigh w=1u l=85u b=0
+XR1 s1 vss vss rhigh w=1u l=85u b=0
 
 * bias copy from the core
 XMBP1 pc   pb   vdd  vdd  sg13_hv_pmos w=4u l=4u ng=1     $ same size as the core diode, 0.5 uA at tt
@@ -42,7 +41,7 @@ XMBD2 nb   nb   vss  vss  sg13_hv_nmos w=2u l=4u ng=1     $ mirror unit
 XMBK  nb   encb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1   $ holds the mirror off when disabled
 
 * tail
-XMT1  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1  $ 8 mirror units, 4 uA at tt, string current under a third of it at code 63
+XMT1  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1  $ 10 mirror units, 5 uA at tt, string current about a third of it at code 63
 XMT2  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
 XMT3  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
 XMT4  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
@@ -50,6 +49,8 @@ XMT5  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
 XMT6  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
 XMT7  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
 XMT8  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
+XMT9  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
+XMT10  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
 XMTS  ts   enc  vss  vss  sg13_hv_nmos w=4u l=0.5u ng=1   $ opens the tail when disabled
 
 * input pair, VREF25 on XM1 and the feedback node on XM2

@@ -2,24 +2,27 @@
 """Writes cir/rdiv.sp, the buffered rhigh divider with its tap and feedback muxes."""
 from pathlib import Path
 
-UNIT_W = 0.5
-UNIT_L = 91.3
-TAIL_UNITS = 8
+UNIT_W = 1.0
+UNIT_L = 85
+TAIL_UNITS = 10
 
 # The OTA sources the string current through its input imbalance, so its feedback input sits below
 # VREF25. Its tail copies the core's current, which falls as the code rises, so the lag depends on
-# the code where each mode is used. Means of rdiv_loop at tt, slow and fast: 10.8 mV at the code of
-# nominal R, 22.1 mV in CHKHI at code 63, 5.8 mV in CHKLO at code 0. Each feedback node sits that
+# the code where each mode is used. Means of rdiv_loop at tt, slow and fast: 21.7 mV at the code of
+# nominal R, 45.5 mV in CHKHI at code 63, 11.9 mV in CHKLO at code 0. Each feedback node sits that
 # fraction lower in the string.
-LAG = {"normal": 10.75e-3 / 2.5, "chkhi": 22.06e-3 / 2.5, "chklo": 5.82e-3 / 2.5}
+LAG = {"normal": 21.69e-3 / 2.5, "chkhi": 45.48e-3 / 2.5, "chklo": 11.90e-3 / 2.5}
 
-# nodes above s24, in units from VSS: CHKHI feedback, normal feedback, 2.5 V tap, top (CHKLO feedback)
+# feedback nodes and the 2.5 V tap, in units from VSS: CHKHI, normal, 2.5 V tap, top (CHKLO)
 NODES = [
     ("fhi", 25 * (1 - LAG["chkhi"]) / 1.03),
     ("fnorm", 25 * (1 - LAG["normal"])),
     ("s25", 25.0),
     ("top", 25 * (1 - LAG["chklo"]) / 0.97),
 ]
+
+# whole units up to the lowest feedback node, short strips above
+UNITS = int(NODES[0][1])
 
 
 def strip(name, top, bottom, units, note=""):
@@ -30,15 +33,15 @@ def strip(name, top, bottom, units, note=""):
 
 def string_lines():
     lines = ["* string, node sK sits K units above VSS"]
-    below = [("s24", 24.0)] + NODES[:-1]
+    below = [(f"s{UNITS}", float(UNITS))] + NODES[:-1]
     for (bottom, low), (top, high) in reversed(list(zip(below, NODES))):
         lines.append(strip(f"XR{top}", top, bottom, high - low, f"up to {high:.4f} units"))
-    nodes = [f"s{k}" for k in range(24, 0, -1)] + ["vss"]
-    for k in range(24):
+    nodes = [f"s{k}" for k in range(UNITS, 0, -1)] + ["vss"]
+    for k in range(UNITS):
         note = ""
         if k == 0:
-            note = "the 296 kOhm of a 1 x 200 um unit (0.08 um of width is lost) in a quarter of the area, since the kit's mismatch depends on area alone"
-        lines.append(strip(f"XR{24 - k}", nodes[k], nodes[k + 1], 1.0, note))
+            note = "the shortest 1 um unit that holds the 1.0 V tap within 0.5 % at 3 sigma of mismatch"
+        lines.append(strip(f"XR{UNITS - k}", nodes[k], nodes[k + 1], 1.0, note))
     return lines
 
 
@@ -89,7 +92,7 @@ XMS4  tap  lvlb4 s25  vdd  sg13_hv_pmos w=1u l=0.5u ng=1
 def tail_lines():
     lines = []
     for k in range(TAIL_UNITS):
-        note = f"  $ {TAIL_UNITS} mirror units, {TAIL_UNITS / 2:g} uA at tt, string current under a third of it at code 63" if k == 0 else ""
+        note = f"  $ {TAIL_UNITS} mirror units, {TAIL_UNITS / 2:g} uA at tt, string current about a third of it at code 63" if k == 0 else ""
         lines.append(f"XMT{k + 1}  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1{note}")
     return "\n".join(lines)
 

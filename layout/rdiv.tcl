@@ -31,7 +31,7 @@ set nmos_pair {
     {{xm1 xm2} {tail tail d1 tail top tail top tail d1 tail tail} {tail vref25 vref25 fb fb fb fb vref25 vref25 tail}}
 }
 set nmos_mirror {
-    {{xmt1 xmt2 xmt3 xmt4 xmt5 xmt6 xmt7 xmt8} {ts tail ts tail ts tail ts tail ts} {nb nb nb nb nb nb nb nb}}
+    {{xmt1 xmt2 xmt3 xmt4 xmt5 xmt6 xmt7 xmt8 xmt9 xmt10} {ts tail ts tail ts tail ts tail ts tail ts} {nb nb nb nb nb nb nb nb nb nb}}
     {{xmbd1 xmbd2} {vss nb vss} {nb nb}}
 }
 set nmos_small {
@@ -132,23 +132,29 @@ proc tie {kind x0 x1 y x_end} {
     rect m1 $x0 [expr {$y - 0.15}] $x_end [expr {$y + 0.15}]
 }
 
-# The string: 24 equal units, then two columns each holding two of the short strips end to end,
-# a shorted dummy at each end. Returns the taps as {net x y side}, side up or down.
+# The string: the equal units, then three columns of short strips (CHKHI feedback, normal feedback,
+# and the 2.5 V tap and top end to end), a shorted dummy at each end. Returns the taps as
+# {net x y side}, side up or down.
 proc draw_string {x_left y_bottom} {
     global devices wire
     set unit [dict get $devices xr1]
     set width [dict get $unit w]
     set length [dict get $unit l]
+    set units 0
+    while {[dict exists $devices xr[expr {$units + 1}]]} {
+        incr units
+        set device [dict get $devices xr$units]
+        if {[dict get $device w] != $width || [dict get $device l] != $length} {
+            error "rdiv: xr$units differs from xr1"
+        }
+    }
     foreach name {xrfhi xrfnorm xrs25 xrtop} {
         if {[dict get $devices $name w] != $width} {
             error "rdiv: $name is not as wide as the units"
         }
     }
-    for {set index 1} {$index <= 24} {incr index} {
-        set device [dict get $devices xr$index]
-        if {[dict get $device w] != $width || [dict get $device l] != $length} {
-            error "rdiv: xr$index differs from xr1"
-        }
+    if {[dict get $devices xrs25 l] + [dict get $devices xrtop l] + 2.0 > $length} {
+        error "rdiv: xrs25 and xrtop do not fit in one column"
     }
     set pitch [expr {$width + 0.48}]
     set heads 0.43
@@ -159,8 +165,8 @@ proc draw_string {x_left y_bottom} {
     set low_head [expr {$y_bottom + $heads - 0.15}]
     set high_head [expr {$y_top - $heads + 0.15}]
 
-    # dummies and units in one generated row
-    set strips 25
+    # dummy and units in one generated row
+    set strips [expr {$units + 1}]
     set row [magic::gencell_makecell sg13g2::rhigh w $width l $length nx $strips \
                  bar 0 guard 0 vias 0 doports 0 snake 0 m 1]
     set x_row [expr {$x_left + ($strips - 1) * $pitch / 2.0 + $width / 2.0}]
@@ -168,12 +174,14 @@ proc draw_string {x_left y_bottom} {
     getcell $row child 0 0 parent [um $x_row] [um [expr {$y_bottom + $column_height / 2.0}]]
     set x0 [expr {$x_left + $width / 2.0}]
 
-    # short strips, each column bottom-aligned and top-aligned pieces
-    set x25 [expr {$x0 + 25 * $pitch}]
-    set x26 [expr {$x0 + 26 * $pitch}]
-    set x27 [expr {$x0 + 27 * $pitch}]
+    # short strips and the right dummy, each top- or bottom-aligned in its column
+    set x_fhi [expr {$x0 + ($units + 1) * $pitch}]
+    set x_fnorm [expr {$x_fhi + $pitch}]
+    set x_top [expr {$x_fnorm + $pitch}]
+    set x_dummy [expr {$x_top + $pitch}]
     set pieces {}
-    foreach {name x align} [list xrfhi $x25 bottom xrfnorm $x25 top xrs25 $x26 top xrtop $x26 bottom xr1 $x27 top] {
+    foreach {name x align} [list xrfhi $x_fhi top xrfnorm $x_fnorm bottom xrs25 $x_top top \
+                                xrtop $x_top bottom xr1 $x_dummy top] {
         set piece_length [dict get $devices $name l]
         set cell [magic::gencell_makecell sg13g2::rhigh w $width l $piece_length nx 1 \
                       bar 0 guard 0 vias 0 doports 0 snake 0 m 1]
@@ -184,38 +192,44 @@ proc draw_string {x_left y_bottom} {
         dict set pieces $name [list [expr {$centre - $height / 2.0 + $heads - 0.15}] [expr {$centre + $height / 2.0 - $heads + 0.15}]]
     }
 
-    # unit links: node k joins columns k and k + 1, on the top heads when k is odd
-    for {set node 1} {$node < 24} {incr node} {
+    # unit links: node k joins columns k and k + 1, on the top heads when k is odd, so the last
+    # unit meets the CHKHI strip's upper end
+    if {$units % 2 == 0} {
+        error "rdiv: an even unit count puts s$units on the lower heads"
+    }
+    for {set node 1} {$node <= $units} {incr node} {
         set y [expr {$node % 2 ? $high_head : $low_head}]
         set x [expr {$x0 + $node * $pitch}]
         rect m1 [expr {$x - $across}] [expr {$y - $pad}] [expr {$x + $pitch + $across}] [expr {$y + $pad}]
     }
-    set x24 [expr {$x0 + 24 * $pitch}]
-    rect m1 [expr {$x24 - $across}] [expr {$low_head - $pad}] [expr {$x25 + $across}] [expr {$low_head + $pad}]
-    set fhi_y [expr {([lindex [dict get $pieces xrfhi] 1] + [lindex [dict get $pieces xrfnorm] 0]) / 2.0}]
-    rect m1 [expr {$x25 - $across}] [expr {[lindex [dict get $pieces xrfhi] 1] - $pad}] \
-        [expr {$x25 + $across}] [expr {[lindex [dict get $pieces xrfnorm] 0] + $pad}]
-    rect m1 [expr {$x25 - $across}] [expr {$high_head - $pad}] [expr {$x26 + $across}] [expr {$high_head + $pad}]
+
+    # fhi down its column to the lower heads, fnorm up its column to the upper heads
+    rect m1 [expr {$x_fhi - $across}] [expr {$low_head - $pad}] \
+        [expr {$x_fhi + $across}] [expr {[lindex [dict get $pieces xrfhi] 0] + $pad}]
+    rect m1 [expr {$x_fhi - $across}] [expr {$low_head - $pad}] [expr {$x_fnorm + $across}] [expr {$low_head + $pad}]
+    rect m1 [expr {$x_fnorm - $across}] [expr {[lindex [dict get $pieces xrfnorm] 1] - $pad}] \
+        [expr {$x_fnorm + $across}] [expr {$high_head + $pad}]
+    rect m1 [expr {$x_fnorm - $across}] [expr {$high_head - $pad}] [expr {$x_top + $across}] [expr {$high_head + $pad}]
     set s25_y [expr {([lindex [dict get $pieces xrs25] 0] + [lindex [dict get $pieces xrtop] 1]) / 2.0}]
-    rect m1 [expr {$x26 - $across}] [expr {[lindex [dict get $pieces xrtop] 1] - $pad}] \
-        [expr {$x26 + $across}] [expr {[lindex [dict get $pieces xrs25] 0] + $pad}]
+    rect m1 [expr {$x_top - $across}] [expr {[lindex [dict get $pieces xrtop] 1] - $pad}] \
+        [expr {$x_top + $across}] [expr {[lindex [dict get $pieces xrs25] 0] + $pad}]
 
     # dummies shorted along their length
-    foreach x [list $x0 $x27] {
+    foreach x [list $x0 $x_dummy] {
         rect m1 [expr {$x - $across}] [expr {$low_head - $pad}] [expr {$x + $across}] [expr {$high_head + $pad}]
     }
 
     set taps {}
-    lappend taps [list vss $x0 $low_head down] [list vss [expr {$x0 + $pitch}] $low_head down] [list vss $x27 $low_head down]
+    lappend taps [list vss $x0 $low_head down] [list vss [expr {$x0 + $pitch}] $low_head down] [list vss $x_dummy $low_head down]
     foreach node {10 18 20} {
         lappend taps [list s$node [expr {$x0 + ($node + 0.5) * $pitch}] $low_head down]
     }
     lappend taps [list s15 [expr {$x0 + 15.5 * $pitch}] $high_head up]
-    lappend taps [list fnorm $x25 $high_head up]
-    lappend taps [list top $x26 $low_head down]
-    lappend taps [list fhi $x25 $fhi_y down]
-    lappend taps [list s25 $x26 $s25_y up]
-    return [dict create taps $taps right [expr {$x27 + $width / 2.0}] top $y_top]
+    lappend taps [list fnorm [expr {$x_fnorm + $pitch / 2.0}] $high_head up]
+    lappend taps [list top $x_top $low_head down]
+    lappend taps [list fhi [expr {$x_fhi + $pitch / 2.0}] $low_head down]
+    lappend taps [list s25 $x_top $s25_y up]
+    return [dict create taps $taps right [expr {$x_dummy + $width / 2.0}] top $y_top]
 }
 
 proc draw_rdiv {} {
@@ -268,7 +282,7 @@ proc draw_rdiv {} {
     }
 
     # rows and channels from the top down, the buffer right of the string
-    set x_rows 30.0
+    set x_rows [expr {28 * ([dict get $devices xr1 w] + 0.48) + 2.6}]
     set y 0.0
     set placed {}
     for {set index 0} {$index <= $count} {incr index} {
