@@ -41,16 +41,16 @@ XMBD2 nb   nb   vss  vss  sg13_hv_nmos w=2u l=4u ng=1     $ mirror unit
 XMBK  nb   encb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1   $ holds the mirror off when disabled
 
 * tail
-XMT1  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1  $ 10 mirror units, 5 uA at tt, string current about a third of it at code 63
-XMT2  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
-XMT3  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
-XMT4  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
-XMT5  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
-XMT6  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
-XMT7  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
-XMT8  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
-XMT9  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
-XMT10  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1
+XMT1  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1  $ 7.5 uA at tt, so the string's share of it, and with it the lag, stays small at code 63
+XMT2  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
+XMT3  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
+XMT4  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
+XMT5  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
+XMT6  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
+XMT7  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
+XMT8  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
+XMT9  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
+XMT10  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
 XMTS  ts   enc  vss  vss  sg13_hv_nmos w=4u l=0.5u ng=1   $ opens the tail when disabled
 
 * input pair, VREF25 on XM1 and the feedback node on XM2

@@ -5,6 +5,7 @@ from pathlib import Path
 UNIT_W = 1.0
 UNIT_L = 85
 TAIL_UNITS = 10
+TAIL_W = 3.0
 
 # The OTA sources the string current through its input imbalance, so its feedback input sits below
 # VREF25. Its tail copies the core's current, which falls as the code rises, so the lag depends on
@@ -92,8 +93,8 @@ XMS4  tap  lvlb4 s25  vdd  sg13_hv_pmos w=1u l=0.5u ng=1
 def tail_lines():
     lines = []
     for k in range(TAIL_UNITS):
-        note = f"  $ {TAIL_UNITS} mirror units, {TAIL_UNITS / 2:g} uA at tt, string current about a third of it at code 63" if k == 0 else ""
-        lines.append(f"XMT{k + 1}  tail nb   ts   vss  sg13_hv_nmos w=2u l=4u ng=1{note}")
+        note = f"  $ {TAIL_UNITS * TAIL_W / 4:g} uA at tt, so the string's share of it, and with it the lag, stays small at code 63" if k == 0 else ""
+        lines.append(f"XMT{k + 1}  tail nb   ts   vss  sg13_hv_nmos w={TAIL_W:g}u l=4u ng=1{note}")
     return "\n".join(lines)
 
 

@@ -32,9 +32,9 @@ set nmos_pair {
 }
 set nmos_mirror {
     {{xmt1 xmt2 xmt3 xmt4 xmt5 xmt6 xmt7 xmt8 xmt9 xmt10} {ts tail ts tail ts tail ts tail ts tail ts} {nb nb nb nb nb nb nb nb nb nb}}
-    {{xmbd1 xmbd2} {vss nb vss} {nb nb}}
 }
 set nmos_small {
+    {{xmbd1 xmbd2} {vss nb vss} {nb nb}}
     {{xmts} {ts vss} {enc}}
     {{xmbk xmpd} {nb vss top} {encb encb}}
     {{xmfd} {fb vss} {encb}}
@@ -309,9 +309,9 @@ proc draw_rdiv {} {
     set x_right [tcl::mathfunc::max {*}[lmap row $rows {
         tcl::mathfunc::max {*}[lmap cell [dict get $row cells] {expr {[dict get $cell x] + [dict get $cell right]}}]
     }]]
-    set field [expr {$x_right + 1.6}]
 
-    # spines: a column of Metal4 for every net that leaves one channel
+    # Spines: a column of Metal4 for every net that leaves one channel. They run over the string,
+    # where only Metal1 and Metal2 are drawn.
     set spine_nets {vdd vss d1 top tail fb vref25}
     foreach index [array names channel] {
         foreach net $channel($index) {
@@ -324,13 +324,12 @@ proc draw_rdiv {} {
         }
     }
     set spine_nets [lsort -unique $spine_nets]
-    set spine_x $field
+    set spine_x 1.6
     foreach net $spine_nets {
         set spine($net) $spine_x
         set spine_y($net) {}
         set spine_x [expr {$spine_x + $track_pitch}]
     }
-    set x_edge [expr {$spine_x - $track_pitch + 0.6}]
 
     # string under the top channel, its own channel below it
     set string_height [expr {[dict get $devices xr1 l] + 0.86}]
@@ -377,7 +376,7 @@ proc draw_rdiv {} {
             set strip_nets [lsort -unique [lmap strip [dict get $cell strips] {lindex $strip 0}]]
             set step [expr {min(1.2, 2.0 * ($half - 0.4) / max(1, [llength $strip_nets] - 1))}]
             set line_y [expr {$y_centre + $step * ([llength $strip_nets] - 1) / 2.0}]
-            set left [expr {[dict get $cell x] + [dict get $cell left]}]
+            set right [expr {[dict get $cell x] + [dict get $cell right]}]
             foreach net $strip_nets {
                 foreach strip [dict get $cell strips] {
                     lassign $strip name x
@@ -385,7 +384,7 @@ proc draw_rdiv {} {
                         square via2 $x $line_y
                     }
                 }
-                rect m3 $left [expr {$line_y - $wire / 2.0}] [expr {$spine($net) + $wire / 2.0}] [expr {$line_y + $wire / 2.0}]
+                rect m3 [expr {$spine($net) - $wire / 2.0}] [expr {$line_y - $wire / 2.0}] $right [expr {$line_y + $wire / 2.0}]
                 square via3 $spine($net) $line_y
                 lappend spine_y($net) $line_y
                 set line_y [expr {$line_y - $step}]
@@ -409,7 +408,7 @@ proc draw_rdiv {} {
                 dict set lines $net $level
             }
             dict for {net level} $lines {
-                rect m3 $left [expr {$level - $wire / 2.0}] [expr {$spine($net) + $wire / 2.0}] [expr {$level + $wire / 2.0}]
+                rect m3 [expr {$spine($net) - $wire / 2.0}] [expr {$level - $wire / 2.0}] $right [expr {$level + $wire / 2.0}]
                 square via3 $spine($net) $level
                 lappend spine_y($net) $level
             }
@@ -419,8 +418,11 @@ proc draw_rdiv {} {
         set cells [dict get $row cells]
         set rail [expr {[string match pmos* [dict get $row name]] ? "vdd" : "vss"}]
         set tie_y [dict get $row tie]
-        tie [expr {$rail eq "vdd" ? "n" : "p"}] [expr {$x_rows - 0.3}] [expr {$x_right}] $tie_y $spine($rail)
-        drop $spine($rail) $tie_y metal1 metal4
+        tie [expr {$rail eq "vdd" ? "n" : "p"}] [expr {$x_rows - 0.3}] [expr {$x_right}] $tie_y [expr {$x_right}]
+        rect m1 [expr {$x_rows - 1.2}] [expr {$tie_y - 0.15}] $x_rows [expr {$tie_y + 0.15}]
+        drop [expr {$x_rows - 1.0}] $tie_y metal1 metal3
+        rect m3 [expr {$spine($rail) - $wire / 2.0}] [expr {$tie_y - $wire / 2.0}] [expr {$x_rows - 1.0}] [expr {$tie_y + $wire / 2.0}]
+        square via3 $spine($rail) $tie_y
         lappend spine_y($rail) $tie_y
         incr index
     }
@@ -444,7 +446,8 @@ proc draw_rdiv {} {
         set x0 [expr {[lindex $xs 0] - $wire / 2.0}]
         set x1 [expr {max([lindex $xs end] + $wire / 2.0, $x0 + 1.0)}]
         if {[info exists spine($net)]} {
-            set x1 [expr {$spine($net) + $wire / 2.0}]
+            set x0 [expr {min($x0, $spine($net) - $wire / 2.0)}]
+            set x1 [expr {max($x1, $spine($net) + $wire / 2.0)}]
             square via3 $spine($net) $level
             lappend spine_y($net) $level
         }
@@ -465,12 +468,12 @@ proc draw_rdiv {} {
     getcell $cap_cell child 0 0 parent [um $cap_x] [um $cap_y]
     set plate_edge [expr {$cap_x + [dict get $cap w] / 2.0}]
     set fb_y [expr {$cap_y - [dict get $cap l] / 2.0 + 2.0}]
-    rect metal5 [expr {$plate_edge - 1.0}] [expr {$fb_y - 0.5}] [expr {$spine(fb) + 0.5}] [expr {$fb_y + 0.5}]
+    rect metal5 [expr {$spine(fb) - 0.5}] [expr {$fb_y - 0.5}] [expr {$plate_edge - 1.0}] [expr {$fb_y + 0.5}]
     drop $spine(fb) $fb_y metal5 metal4
     lappend spine_y(fb) $fb_y
     set top_y [expr {$cap_y + [dict get $cap l] / 2.0 + 2.5}]
     rect metal6 [expr {$cap_x - 1.0}] $cap_y [expr {$cap_x + 1.0}] [expr {$top_y + 1.0}]
-    rect metal6 [expr {$cap_x - 1.0}] [expr {$top_y - 1.0}] [expr {$spine(top) + 1.0}] [expr {$top_y + 1.0}]
+    rect metal6 [expr {$spine(top) - 1.0}] [expr {$top_y - 1.0}] [expr {$cap_x + 1.0}] [expr {$top_y + 1.0}]
     rect via5 [expr {$spine(top) - 0.5}] [expr {$top_y - 0.5}] [expr {$spine(top) + 0.5}] [expr {$top_y + 0.5}]
     drop $spine(top) $top_y metal5 metal4
     lappend spine_y(top) $top_y
