@@ -3,7 +3,7 @@ Namret divider buffer: settling, tap ratios and loop gain in each feedback mode,
 .include ../cir/namret_core.sp
 .include rdiv_open.inc
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500
 .param sel=4 vddl=1.2 vdd=3.3
 .param lsel={sel > 4 ? 0 : sel}
 .param level={lsel == 0 ? 1.0 : lsel == 1 ? 1.5 : lsel == 2 ? 1.8 : lsel == 3 ? 2.0 : 2.5}

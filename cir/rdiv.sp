@@ -4,10 +4,10 @@
 + lvlb0 lvlb1 lvlb2 lvlb3 lvlb4 vdd vss
 
 * string, node sK sits K units above VSS
-XRtop top s25 vss rhigh w=1u l=55.29u b=0  $ up to 25.6505 units
-XRs25 s25 fnorm vss rhigh w=1u l=18.44u b=0  $ up to 25.0000 units
-XRfnorm fnorm fhi vss rhigh w=1u l=80.99u b=0  $ up to 24.7831 units
-XRfhi fhi s23 vss rhigh w=1u l=70.57u b=0  $ up to 23.8303 units
+XRtop top s25 vss rhigh w=1u l=57.48u b=0  $ up to 25.6763 units
+XRs25 s25 fnorm vss rhigh w=1u l=13.99u b=0  $ up to 25.0000 units
+XRfnorm fnorm fhi vss rhigh w=1u l=74.38u b=0  $ up to 24.8354 units
+XRfhi fhi s23 vss rhigh w=1u l=81.63u b=0  $ up to 23.9604 units
 XR23 s23 s22 vss rhigh w=1u l=85u b=0  $ the shortest 1 um unit that holds the 1.0 V tap within 0.5 % at 3 sigma of mismatch
 XR22 s22 s21 vss rhigh w=1u l=85u b=0
 XR21 s21 s20 vss rhigh w=1u l=85u b=0

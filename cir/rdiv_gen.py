@@ -9,10 +9,10 @@ TAIL_W = 3.0
 
 # The OTA sources the string current through its input imbalance, so its feedback input sits below
 # VREF25. Its tail copies the core's current, which falls as the code rises, so the lag depends on
-# the code where each mode is used. Means of rdiv_loop at tt, slow and fast: 21.7 mV at the code of
-# nominal R, 45.5 mV in CHKHI at code 63, 11.9 mV in CHKLO at code 0. Each feedback node sits that
+# the code where each mode is used. Means of rdiv_loop at tt, slow and fast: 16.5 mV at the code of
+# nominal R, 32.1 mV in CHKHI at code 63, 9.4 mV in CHKLO at code 0. Each feedback node sits that
 # fraction lower in the string.
-LAG = {"normal": 21.69e-3 / 2.5, "chkhi": 45.48e-3 / 2.5, "chklo": 11.90e-3 / 2.5}
+LAG = {"normal": 16.46e-3 / 2.5, "chkhi": 32.08e-3 / 2.5, "chklo": 9.40e-3 / 2.5}
 
 # feedback nodes and the 2.5 V tap, in units from VSS: CHKHI, normal, 2.5 V tap, top (CHKLO)
 NODES = [
