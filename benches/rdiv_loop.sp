@@ -75,7 +75,9 @@ Cpin vref25 0 10p
 
 Xload 0 vref 0 0 sg13_hv_nmos w=20u l=2u ng=1
 
-Xdut vdd vddl 0 vref25 vref en enc t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 chkhi chklo ready cmp supok
+* The comparator output is not called cmp: signoff would read a line that names the cell cmp as an
+* instance of it and rename the probes under xdut for a flattened cell.
+Xdut vdd vddl 0 vref25 vref en enc t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 chkhi chklo ready cmp_out supok
 + namret_analog
 
 * An open copy of the divider on the running copy's own bias and control nets, for the loop gain by
@@ -89,8 +91,9 @@ Xtap_open 0 tap_open 0 0 sg13_hv_nmos w=20u l=2u ng=2
 
 .control
 save v(xdut.tap) v(vref25) v(xdut.xdiv.fb) v(xdut.xdiv.top) v(xdut.pb) v(vddl) v(nlevel) v(nraw)
-save @n.xdut.xdiv.xmbp1.nsg13_hv_pmos[ids] @n.xdut.xdiv.xmbp2.nsg13_hv_pmos[ids]
-save @n.xdut.xdiv.xm3.nsg13_hv_pmos[ids] @n.xdut.xdiv.xm4.nsg13_hv_pmos[ids]
+* currents from the open copy, whose devices keep their names after extraction
+save @n.xopen.xmbp1.nsg13_hv_pmos[ids] @n.xopen.xmbp2.nsg13_hv_pmos[ids]
+save @n.xopen.xm3.nsg13_hv_pmos[ids] @n.xopen.xm4.nsg13_hv_pmos[ids]
 
 * core running, then ENC at 30 us and each feedback mode in turn for 16 us
 stop when time > 30u
@@ -135,8 +138,8 @@ foreach mode 0 1 2
   let gain = mode_gain[$mode]
   let tap_ratio_pct = 100*(final/v(vref25)[last]/(level/2.5)/gain - 1)
   let feedback_mv = 1e3*(v(xdut.xdiv.fb)[last] - v(vref25)[last])
-  let bias = @n.xdut.xdiv.xmbp1.nsg13_hv_pmos[ids] + @n.xdut.xdiv.xmbp2.nsg13_hv_pmos[ids]
-  let load = @n.xdut.xdiv.xm3.nsg13_hv_pmos[ids] + @n.xdut.xdiv.xm4.nsg13_hv_pmos[ids]
+  let bias = @n.xopen.xmbp1.nsg13_hv_pmos[ids] + @n.xopen.xmbp2.nsg13_hv_pmos[ids]
+  let load = @n.xopen.xm3.nsg13_hv_pmos[ids] + @n.xopen.xm4.nsg13_hv_pmos[ids]
   let idd_divider_ua = 1e6*abs(bias[last] + load[last])
   echo "feedback mode $mode (0 normal, 1 CHKHI, 2 CHKLO)"
   print settle_us tap_ratio_pct feedback_mv idd_divider_ua
