@@ -4,33 +4,33 @@
 + lvlb0 lvlb1 lvlb2 lvlb3 lvlb4 vdd vss
 
 * string, node sK sits K units above VSS
-XRtop top s25 vss rhigh w=1u l=57.48u b=0  $ up to 25.6763 units
-XRs25 s25 fnorm vss rhigh w=1u l=13.99u b=0  $ up to 25.0000 units
-XRfnorm fnorm fhi vss rhigh w=1u l=74.38u b=0  $ up to 24.8354 units
-XRfhi fhi s23 vss rhigh w=1u l=81.63u b=0  $ up to 23.9604 units
-XR23 s23 s22 vss rhigh w=1u l=85u b=0  $ the shortest 1 um unit that holds the 1.0 V tap within 0.5 % at 3 sigma of mismatch
-XR22 s22 s21 vss rhigh w=1u l=85u b=0
-XR21 s21 s20 vss rhigh w=1u l=85u b=0
-XR20 s20 s19 vss rhigh w=1u l=85u b=0
-XR19 s19 s18 vss rhigh w=1u l=85u b=0
-XR18 s18 s17 vss rhigh w=1u l=85u b=0
-XR17 s17 s16 vss rhigh w=1u l=85u b=0
-XR16 s16 s15 vss rhigh w=1u l=85u b=0
-XR15 s15 s14 vss rhigh w=1u l=85u b=0
-XR14 s14 s13 vss rhigh w=1u l=85u b=0
-XR13 s13 s12 vss rhigh w=1u l=85u b=0
-XR12 s12 s11 vss rhigh w=1u l=85u b=0
-XR11 s11 s10 vss rhigh w=1u l=85u b=0
-XR10 s10 s9 vss rhigh w=1u l=85u b=0
-XR9 s9 s8 vss rhigh w=1u l=85u b=0
-XR8 s8 s7 vss rhigh w=1u l=85u b=0
-XR7 s7 s6 vss rhigh w=1u l=85u b=0
-XR6 s6 s5 vss rhigh w=1u l=85u b=0
-XR5 s5 s4 vss rhigh w=1u l=85u b=0
-XR4 s4 s3 vss rhigh w=1u l=85u b=0
-XR3 s3 s2 vss rhigh w=1u l=85u b=0
-XR2 s2 s1 vss rhigh w=1u l=85u b=0
-XR1 s1 vss vss rhigh w=1u l=85u b=0
+XRtop top s25 vss rhigh w=1u l=44.78u b=0  $ up to 25.6786 units
+XRs25 s25 fnorm vss rhigh w=1u l=10.08u b=0  $ up to 25.0000 units
+XRfnorm fnorm fhi vss rhigh w=1u l=55.89u b=0  $ up to 24.8472 units
+XRfhi fhi s23 vss rhigh w=1u l=66.03u b=0  $ up to 24.0004 units
+XR23 s23 s22 vss rhigh w=1u l=66u b=0  $ the shortest 1 um unit that holds the 1.0 V tap within 0.5 % at 3 sigma of mismatch
+XR22 s22 s21 vss rhigh w=1u l=66u b=0
+XR21 s21 s20 vss rhigh w=1u l=66u b=0
+XR20 s20 s19 vss rhigh w=1u l=66u b=0
+XR19 s19 s18 vss rhigh w=1u l=66u b=0
+XR18 s18 s17 vss rhigh w=1u l=66u b=0
+XR17 s17 s16 vss rhigh w=1u l=66u b=0
+XR16 s16 s15 vss rhigh w=1u l=66u b=0
+XR15 s15 s14 vss rhigh w=1u l=66u b=0
+XR14 s14 s13 vss rhigh w=1u l=66u b=0
+XR13 s13 s12 vss rhigh w=1u l=66u b=0
+XR12 s12 s11 vss rhigh w=1u l=66u b=0
+XR11 s11 s10 vss rhigh w=1u l=66u b=0
+XR10 s10 s9 vss rhigh w=1u l=66u b=0
+XR9 s9 s8 vss rhigh w=1u l=66u b=0
+XR8 s8 s7 vss rhigh w=1u l=66u b=0
+XR7 s7 s6 vss rhigh w=1u l=66u b=0
+XR6 s6 s5 vss rhigh w=1u l=66u b=0
+XR5 s5 s4 vss rhigh w=1u l=66u b=0
+XR4 s4 s3 vss rhigh w=1u l=66u b=0
+XR3 s3 s2 vss rhigh w=1u l=66u b=0
+XR2 s2 s1 vss rhigh w=1u l=66u b=0
+XR1 s1 vss vss rhigh w=1u l=66u b=0
 
 * bias copy from the core
 XMBP1 pc   pb   vdd  vdd  sg13_hv_pmos w=4u l=4u ng=1     $ same size as the core diode, 0.5 uA at tt
@@ -41,16 +41,16 @@ XMBD2 nb   nb   vss  vss  sg13_hv_nmos w=2u l=4u ng=1     $ mirror unit
 XMBK  nb   encb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1   $ holds the mirror off when disabled
 
 * tail
-XMT1  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1  $ 7.5 uA at tt, so the string's share of it, and with it the lag, stays small at code 63
-XMT2  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
-XMT3  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
-XMT4  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
-XMT5  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
-XMT6  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
-XMT7  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
-XMT8  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
-XMT9  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
-XMT10  tail nb   ts   vss  sg13_hv_nmos w=3u l=4u ng=1
+XMT1  tail nb   ts   vss  sg13_hv_nmos w=5u l=4u ng=1  $ 12.5 uA at tt, so the string's share of it, and with it the lag, stays small at code 63
+XMT2  tail nb   ts   vss  sg13_hv_nmos w=5u l=4u ng=1
+XMT3  tail nb   ts   vss  sg13_hv_nmos w=5u l=4u ng=1
+XMT4  tail nb   ts   vss  sg13_hv_nmos w=5u l=4u ng=1
+XMT5  tail nb   ts   vss  sg13_hv_nmos w=5u l=4u ng=1
+XMT6  tail nb   ts   vss  sg13_hv_nmos w=5u l=4u ng=1
+XMT7  tail nb   ts   vss  sg13_hv_nmos w=5u l=4u ng=1
+XMT8  tail nb   ts   vss  sg13_hv_nmos w=5u l=4u ng=1
+XMT9  tail nb   ts   vss  sg13_hv_nmos w=5u l=4u ng=1
+XMT10  tail nb   ts   vss  sg13_hv_nmos w=5u l=4u ng=1
 XMTS  ts   enc  vss  vss  sg13_hv_nmos w=4u l=0.5u ng=1   $ opens the tail when disabled
 
 * input pair, VREF25 on XM1 and the feedback node on XM2

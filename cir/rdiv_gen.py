@@ -3,16 +3,16 @@
 from pathlib import Path
 
 UNIT_W = 1.0
-UNIT_L = 85
+UNIT_L = 66
 TAIL_UNITS = 10
-TAIL_W = 3.0
+TAIL_W = 5.0
 
 # The OTA sources the string current through its input imbalance, so its feedback input sits below
 # VREF25. Its tail copies the core's current, which falls as the code rises, so the lag depends on
-# the code where each mode is used. Means of rdiv_loop at tt, slow and fast: 16.5 mV at the code of
-# nominal R, 32.1 mV in CHKHI at code 63, 9.4 mV in CHKLO at code 0. Each feedback node sits that
+# the code where each mode is used. Means of rdiv_loop at tt, slow and fast: 15.3 mV at the code of
+# nominal R, 28.0 mV in CHKHI at code 63, 9.2 mV in CHKLO at code 0. Each feedback node sits that
 # fraction lower in the string.
-LAG = {"normal": 16.46e-3 / 2.5, "chkhi": 32.08e-3 / 2.5, "chklo": 9.40e-3 / 2.5}
+LAG = {"normal": 15.28e-3 / 2.5, "chkhi": 27.96e-3 / 2.5, "chklo": 9.18e-3 / 2.5}
 
 # feedback nodes and the 2.5 V tap, in units from VSS: CHKHI, normal, 2.5 V tap, top (CHKLO)
 NODES = [
@@ -22,8 +22,11 @@ NODES = [
     ("top", 25 * (1 - LAG["chklo"]) / 0.97),
 ]
 
-# whole units up to the lowest feedback node, short strips above
+# Whole units up to the lowest feedback node, short strips above. The layout joins the units on
+# alternate ends, so the count must be odd and the CHKHI strip may take up to two units.
 UNITS = int(NODES[0][1])
+if UNITS % 2 == 0:
+    UNITS -= 1
 
 
 def strip(name, top, bottom, units, note=""):

@@ -180,7 +180,10 @@ proc draw_string {x_left y_bottom} {
     set x_top [expr {$x_fnorm + $pitch}]
     set x_dummy [expr {$x_top + $pitch}]
     set pieces {}
-    foreach {name x align} [list xrfhi $x_fhi top xrfnorm $x_fnorm bottom xrs25 $x_top top \
+    # The normal feedback strip hangs from the upper heads, as the 2.5 V strip beside it does. Its
+    # lower end then never comes level with the 2.5 V strip's, where their SalBlock leaves a notch
+    # (Sal.b) once the two strips add up to one unit.
+    foreach {name x align} [list xrfhi $x_fhi top xrfnorm $x_fnorm top xrs25 $x_top top \
                                 xrtop $x_top bottom xr1 $x_dummy top] {
         set piece_length [dict get $devices $name l]
         set cell [magic::gencell_makecell sg13g2::rhigh w $width l $piece_length nx 1 \
@@ -203,12 +206,12 @@ proc draw_string {x_left y_bottom} {
         rect m1 [expr {$x - $across}] [expr {$y - $pad}] [expr {$x + $pitch + $across}] [expr {$y + $pad}]
     }
 
-    # fhi down its column to the lower heads, fnorm up its column to the upper heads
+    # fhi down its column to the lower heads and up the next to the normal strip's lower end
     rect m1 [expr {$x_fhi - $across}] [expr {$low_head - $pad}] \
         [expr {$x_fhi + $across}] [expr {[lindex [dict get $pieces xrfhi] 0] + $pad}]
     rect m1 [expr {$x_fhi - $across}] [expr {$low_head - $pad}] [expr {$x_fnorm + $across}] [expr {$low_head + $pad}]
-    rect m1 [expr {$x_fnorm - $across}] [expr {[lindex [dict get $pieces xrfnorm] 1] - $pad}] \
-        [expr {$x_fnorm + $across}] [expr {$high_head + $pad}]
+    rect m1 [expr {$x_fnorm - $across}] [expr {$low_head - $pad}] \
+        [expr {$x_fnorm + $across}] [expr {[lindex [dict get $pieces xrfnorm] 0] + $pad}]
     rect m1 [expr {$x_fnorm - $across}] [expr {$high_head - $pad}] [expr {$x_top + $across}] [expr {$high_head + $pad}]
     set s25_y [expr {([lindex [dict get $pieces xrs25] 0] + [lindex [dict get $pieces xrtop] 1]) / 2.0}]
     rect m1 [expr {$x_top - $across}] [expr {[lindex [dict get $pieces xrtop] 1] - $pad}] \
@@ -331,11 +334,13 @@ proc draw_rdiv {} {
         set spine_x [expr {$spine_x + $track_pitch}]
     }
 
-    # string under the top channel, its own channel below it
+    # String under the top channel, its own channel below both the string and the rows. The rows'
+    # lowest channel runs over the string to the spines, so a short string must not put its
+    # channel on the same tracks.
     set string_height [expr {[dict get $devices xr1 l] + 0.86}]
     set y_string_top [expr {$track(0,[lindex $channel(0) end]) - $row_gap - 0.2}]
     set string [draw_string 0.0 [expr {$y_string_top - $string_height}]]
-    set y [expr {$y_string_top - $string_height - $row_gap}]
+    set y [expr {min($y_string_top - $string_height, $y_bottom) - $row_gap}]
     foreach net $channel($string_channel) {
         set track($string_channel,$net) $y
         set y [expr {$y - $track_pitch}]
@@ -445,6 +450,11 @@ proc draw_rdiv {} {
         set xs [lsort -real $reach($key)]
         set x0 [expr {[lindex $xs 0] - $wire / 2.0}]
         set x1 [expr {max([lindex $xs end] + $wire / 2.0, $x0 + 1.0)}]
+        set labelled_port [expr {![info exists spine($net)] && $net in [subckt_ports $netlist rdiv]}]
+        if {$labelled_port} {
+            # Magic moves a label that sits on a via to the via's layer, so the pin goes beside the last via
+            set x1 [expr {max($x1, [lindex $xs end] + 1.5 * $wire)}]
+        }
         if {[info exists spine($net)]} {
             set x0 [expr {min($x0, $spine($net) - $wire / 2.0)}]
             set x1 [expr {max($x1, $spine($net) + $wire / 2.0)}]
@@ -452,8 +462,8 @@ proc draw_rdiv {} {
             lappend spine_y($net) $level
         }
         rect m3 $x0 [expr {$level - $wire / 2.0}] $x1 [expr {$level + $wire / 2.0}]
-        if {![info exists spine($net)] && $net in [subckt_ports $netlist rdiv]} {
-            pin_label $net metal3 [lindex $xs end] $level
+        if {$labelled_port} {
+            pin_label $net metal3 [expr {[lindex $xs end] + $wire}] $level
             set labelled($net) 1
         }
     }
