@@ -130,6 +130,12 @@ Vown vref25 vref25_dut 0
 * master-stage OTA input
 Xload 0 vref 0 0 sg13_hv_nmos w=20u l=2u ng=1
 
+* logic inputs: in the macro each down-shifter drives a kit buffer and 3 fF, and an unloaded output
+* switched so fast that the transient stopped at CMP's edges
+Cin_ready ready 0 5f
+Cin_cmp cmp 0 5f
+Cin_supok supok 0 5f
+
 Xdut vdd vddl 0 vref25_dut vref en enc t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 chkhi chklo ready cmp supok
 + namret_analog
 

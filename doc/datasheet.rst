@@ -561,6 +561,61 @@ spacing violations. The bias core starts within 2.33 us of the later of ON and V
 extracted netlist at every locked corner (``core_startup``, slowest at slow with ON rising on a steady
 supply).
 
+Drawn blocks
+~~~~~~~~~~~~
+
+Every other analog block is drawn too, each by a short script of its own in ``layout/`` that places the
+kit's generated devices by hand, and each is signed off alone in ``signoff/blocks.toml`` (DRC, LVS, C
+extraction and one row on the block at tt, slow and fast). The whole-circuit benches simulate every
+block's extracted netlist. The wiring between the blocks is still the estimate in
+``cir/namret_analog.sp`` (10 fF on the tap, 5 fF on the sense, the trim lines) until the macro is
+assembled, so the whole-circuit figures in this datasheet are from blocks extracted, with the wiring
+between blocks estimated.
+
+==========  ======  ==========  ===========  ======================================================
+Block       Copies  Area (um2)  Total (um2)  Layout
+==========  ======  ==========  ===========  ======================================================
+namret_core 1       3,246       3,246        bias, trim array and reference array (above)
+rdiv        1       7,452       7,452       23 units of 1 by 66 um and the short feedback strips in one row with a dummy at each end, the buffer and its switches in rows beside it
+vdd_sense   1       1,117       1,117        29 units of 0.5 by 27.39 um in one row with a dummy at each end, the enable at the foot
+cmp         2       780         1,560        input pair and mirror load each in common centroid between dummies, in two rows
+lsup        15      114         1,717        pull-downs in one four-finger row, loads and power-up capacitor above in one well
+lsdn        3       19          57           beside the kit's inverter, sharing its taps and well
+vrefsw      1       42          42           logic and transmission gate in two rows facing across the well edge
+sum                             15,191
+==========  ======  ==========  ===========  ======================================================
+
+Areas are the bounding boxes that ``signoff run signoff/blocks.toml`` measures. The sum leaves out the
+sequencer and the wiring between blocks.
+
+.. figure:: plots/rdiv_layout.png
+
+   ``rdiv``, 7,452 um2
+
+.. figure:: plots/vdd_sense_layout.png
+
+   ``vdd_sense``, 1,117 um2
+
+.. figure:: plots/cmp_layout.png
+
+   ``cmp``, 780 um2
+
+.. figure:: plots/lsup_layout.png
+
+   ``lsup``, 114 um2
+
+.. figure:: plots/lsdn_layout.png
+
+   ``lsdn``, 19 um2
+
+.. figure:: plots/vrefsw_layout.png
+
+   ``vrefsw``, 42 um2
+
+The rows on each block alone, from the same run:
+
+@BLOCKROWS@
+
 Curves
 ------
 

@@ -80,8 +80,13 @@ blocks found rows 46 to 50, which stand after row 45.
    * - 10
      - Narrow divider units and a large string current under-budget the divider and line errors.
      - minor
-     - Units 1 um wide, string current under 1 uA at the bcs, 70 C end.
-     - ``trim_mc`` prints ``tap_ratio_pct`` (TAP against VREF25) for each sample.
+     - Units 1 um wide. Since the buffered divider of row 35 the string is fed from VDD through the
+       buffer and draws nothing from the line, so its current (about 1.0 uA at tt and 1.5 uA at fast)
+       no longer enters the line budget. The buffer's tail is sized so that the string's share of it
+       keeps the tap within 0.25 %.
+     - ``rdiv_tap_mc`` in ``signoff/blocks.toml`` (sigma of the 1.0 V tap ratio at most 0.167 %, 300
+       samples, every locked corner), and ``trim_mc`` prints ``tap_ratio_pct`` (TAP against VREF25)
+       for each sample.
    * - 11
      - The calibration time line missed the ON synchroniser and could end near 96 us.
      - minor
