@@ -66,16 +66,19 @@ Shared reference line
 
 VREF25 reaches only two gates in each copy: the divider's buffer and the supply comparator. The divider
 string hangs on the buffer's output and is powered from VDD, so a calibrating copy draws only gate and
-leakage current from the line, at most 17 pA (``line_load_calibrating`` in this release's CI run). A copy in OFF draws 0.3 to
-0.6 pA once its VDD is up, and at most 386 pA at tt while its VDD passes through 0 to 3.6 V
+leakage current from the line. The search bench prints at most 26 pA (``line_load_calibrating`` in this
+change's CI run), and about 20 pA of that flows in the bench's own 1 TOhm shunts from every node to
+ground, a numerical aid of the search rig, so the figure is an upper bound. A copy in OFF draws 0.2 to
+0.6 pA once its VDD is up, and at most 335 pA at tt while its VDD passes through 0 to 3.6 V
 (``line_load_unpowered``, 0.2 V steps, VDDL at 0 or 1.2 V). No junction from VREF25 conducts at any VDD.
 
 N copies on a line of resistance R lose N x I x R. We give that drop 0.2 % of the 2.5 V level (5 mV), so
-the rule for the substrate is N x R at most 290 MOhm for calibrating copies (I = 17 pA): sixteen copies
-may share any line up to 18 MOhm, and a million copies need a line of at most 290 Ohm, or one driver for
-each group. Copies whose VDD is ramping draw up to 386 pA each, so a group should not calibrate while many
+the rule for the substrate is N x R at most 190 MOhm for calibrating copies (I = 26 pA): sixteen copies
+may share any line up to 12 MOhm, and a million copies need a line of at most 190 Ohm, or one driver for
+each group. Copies whose VDD is ramping draw up to 335 pA each, so a group should not calibrate while many
 copies on its line are powering up. The ``shared_line`` bench runs one copy's search with a sink of
-fifteen times its own line current on the same 5 kOhm line.
+fifteen times its own line current on the same 5 kOhm line, and every level stays within +0.02 to
++0.69 % at the three locked corners.
 
 Absolute ratings
 ----------------
@@ -115,8 +118,8 @@ raises once its loop runs.
 Each bit from the MSB is set and, two cycles later, cleared if VREF is below the tap. CMP and SUPPLY_OK
 (VDD above 2.90 V) are sampled together on the falling clock edge in the middle of the second cycle,
 6 us after the trial code changed. The ``decision`` bench measures a one-code step at the calibrated code
-at 2.75 us at most (five of its six points in this release's CI run; at tt, SEL 4 CMP did not cross and
-the row is pending), so each decision has more than 3 us to spare against the 6 us. Each
+at 3.47 us at most (tt, SEL 4, in this change's CI run), so each decision has more than 2.5 us to spare
+against the 6 us. Each
 sample then has half a cycle to resolve before the decision. After the LSB the logic takes one more
 supply sample, 4 us after the last decision's. Only then does ENC fall, which releases the pin, and DONE
 rises one cycle later. The code is held until ON falls.
@@ -190,11 +193,12 @@ Electrical characteristics
 
 Min and max are over the three locked corners (tt at 3.3 V and 27 C; ss with wcs resistors at 3.0 V and
 0 C; ff with bcs resistors at 3.6 V and 70 C) and every level, typ is at tt. Every figure is from the run
-of ``signoff run signoff/namret.toml`` in ``bash .ci/run`` on a clean clone of this release, which ended
-``SIGNOFF OPEN namret`` with the rows marked pending below. Benches that hold the core simulate its
-C-extracted netlist (bias, trim and reference array), with the pin switch, comparators, divider, supply
-sense and shifters as schematics and the logic in d_cosim. "Not measured" means that a run of the row
-stopped (see Simulation cost and the pending list).
+of ``signoff run signoff/namret.toml`` in ``bash .ci/run`` on a clean clone of this change, which ended
+``SIGNOFF OPEN namret`` with the one row marked pending below. Every analog block is simulated from its
+C-extracted netlist, the wiring between blocks is the estimate in ``cir/namret_analog.sp``, the kit's
+logic cells in the benches are simulated from their SPICE netlists, and the logic runs in d_cosim
+(blocks extracted, wiring between blocks estimated). The mismatch row is given over the 148 of its 150
+runs that completed (see Simulation cost and the pending list).
 
 .. list-table::
    :header-rows: 1
@@ -212,23 +216,23 @@ stopped (see Simulation cost and the pending list).
      - every level, whole circuit, at the corner's temperature
      - +0.02
      - +0.05 to +0.52
-     - +0.66
+     - +0.67
      - %
      - ±3
      - vref_cal
    * - Error after trim, mean ± 3 sigma
      - 30 mismatch samples, tt, every level
-     -
-     - not measured
-     -
+     - -0.99
+     - 148 of 150 runs completed
+     - +2.25
      - %
      - ±4
      - vref_trim_mc (pending)
    * - VDD at 3.0 V to VREF within 3 %
      - 10 us VDD ramp with ON
      - 64.4
-     - 65.3 to 66.3
-     - 66.7
+     - 65.3 to 66.2
+     - 66.6
      - us
      - ≤ 100
      - t_ready
@@ -251,32 +255,32 @@ stopped (see Simulation cost and the pending list).
    * - Drift, 0 to 70 C
      - 27 C calibration, code frozen
      - -2.85
-     - -2.84 to +4.88
-     - +4.91
+     - -2.85 to +4.88
+     - +4.93
      - %
      - ±8
      - drift
    * - Line regulation
      - 3.0 to 3.6 V, code frozen
-     - 0.35
-     - 0.42 to 1.41
-     - 1.55
+     - 0.36
+     - 0.42 to 1.42
+     - 1.56
      - %/V
      - ≤ 3
      - line
    * - OFF current
      - fast, four OFF cases
-     - 0.87
+     - 0.44
      -
-     - 0.92
+     - 0.54
      - nA
      - ≤ 10
      - idd_off
    * - Bias core start-up
      - ON on a steady supply, 1 us and 1 ms ramps
      - 0
-     - 0 to 1.28
-     - 1.41
+     - 0 to 1.83
+     - 2.33
      - us
      - ≤ 20
      - startup
@@ -290,7 +294,7 @@ stopped (see Simulation cost and the pending list).
      - cal_ramp_vref
    * - VDD at 3.0 V to VREF on those ramps
      -
-     - 25.9
+     - 27.0
      -
      - 58.6
      - us
@@ -300,31 +304,31 @@ stopped (see Simulation cost and the pending list).
      - ON's rise to DONE
      - +0.02
      -
-     - +0.66
+     - +0.68
      - %
      - ≤ 10
      - vref_peak
    * - Comparator decision, one-code step
      - SEL 1 and 4, at the calibrated code
-     -
-     - not measured
-     -
+     - 1.54
+     - 2.23 to 3.47
+     - 3.47
      - us
      - ≤ 4
-     - decision_time (pending)
+     - decision_time
    * - Calibrated code
      - no mismatch
      - 18
-     - 19 to 27
+     - 20 to 27
      - 31
      -
      - 2 to 61
      - code_low, code_high
    * - Calibrated code, 1.5 V
      - 30 mismatch samples, slow and fast
-     - 22
+     - 23
      -
-     - 32
+     - 31
      -
      - 1 to 62
      - code_mc_1v5
@@ -347,8 +351,8 @@ stopped (see Simulation cost and the pending list).
    * - Without VREF25: VREF pin, highest
      - SEL 0 and 4, after the supply ramp
      -
-     - 0.20
-     - 0.31
+     - 0.39 to 0.71
+     - 0.79
      - mV
      - ≤ 100
      - no_reference_pin
@@ -364,46 +368,46 @@ stopped (see Simulation cost and the pending list).
      - slow, SEL 4, until the next calibration
      -
      -
-     - 0.05
+     - 0.14
      - mV
      - ≤ 100
      - onfall_pin
    * - Line current, unpowered or OFF copy
      - VDD 0 to 3.6 V, VDDL 0 or 1.2 V
-     - 0.26
+     - 0.23
      -
-     - 386
+     - 335
      - pA
      - ≤ 10000
      - line_load_unpowered
    * - Line current, calibrating copy
      - every level
-     -
-     -
-     - 17
+     - 18
+     - 21 to 22
+     - 26
      - pA
      - ≤ 40000
-     - line_load_calibrating (pending)
+     - line_load_calibrating
    * - Error with fifteen more copies' line current
      - 5 kOhm line, every level
-     -
-     - not measured
-     -
+     - +0.02
+     - +0.05 to +0.52
+     - +0.69
      - %
      - ±3
-     - shared_line (pending)
+     - shared_line
    * - Divider buffer phase margin
      - normal, CHKHI and CHKLO modes
-     - 60.8
-     - 61.0 to 71.1
-     - 72.0
+     - 58.6
+     - 58.8 to 63.7
+     - 64.3
      - deg
      - ≥ 45
      - rdiv_phase_margin
    * - Model against the core
      - calibrated code, 0 to 70 C, every level
-     - -0.17
-     - -0.17
+     - -0.18
+     - -0.18
      - -0.12
      - %
      - ±1
@@ -465,8 +469,8 @@ stopped (see Simulation cost and the pending list).
      - reported
      - area
 
-The stretch rows are printed and gate nothing: drift within ±4 % is missed at +4.91 % (2.5 V, fast), and
-the OFF current within 1 nA is met at 0.92 nA.
+The stretch rows are printed and gate nothing: drift within ±4 % is missed at +4.93 % (2.5 V, fast), and
+the OFF current within 1 nA is met at 0.54 nA.
 
 Current after DONE
 ~~~~~~~~~~~~~~~~~~
@@ -477,7 +481,7 @@ row ``idd_after_done`` holds every corner to 3 uA, and the specification holds t
 =====  ==================  ==================  ==================
 Level  slow (3.0 V, 0 C)   tt (3.3 V, 27 C)    fast (3.6 V, 70 C)
 =====  ==================  ==================  ==================
-1.0 V  1.17 uA             1.62 uA             2.12 uA
+1.0 V  1.21 uA             1.62 uA             2.12 uA
 1.5 V  0.99 uA             1.36 uA             2.02 uA
 1.8 V  0.86 uA             1.57 uA             2.67 uA
 2.0 V  1.05 uA             1.67 uA             2.46 uA
@@ -489,6 +493,12 @@ most. The calibrated code also differs between levels at one corner, which moves
 The bias branches run at about 0.7 of the release's current, with the array's stacks lengthened to keep
 each level near its code.
 
+While it calibrates, the macro draws 13.3 uA at tt, 9.5 uA at slow and 20.8 uA at fast (``idd_search_ua``
+printed by ``trim_mc`` in the same run), most of it in the divider's buffer. Its tail copies the core's
+current at a large ratio, so that the string's current is a small share of it, which keeps each tap
+within 0.25 % of its share of VREF25. A substrate that starts many copies together must budget that current for the
+length of the search, about 100 us.
+
 Crossings
 ---------
 
@@ -496,26 +506,25 @@ The locked corners pair ss with wcs resistors and ff with bcs, where the MOS and
 cancel. ``signoff/crossings.toml`` adds the corners where they add up, with the project's own limits:
 ss with bcs resistors at 3.0 V, 1.08 V logic, 0 and 70 C; ff with wcs resistors at 3.6 V, 1.32 V logic,
 0 and 70 C; and ff with bcs resistors at 3.0 V and 70 C. Figures from the run of
-``signoff run signoff/crossings.toml`` in the same ``bash .ci/run`` (extracted core, no mismatch).
+``signoff run signoff/crossings.toml`` in the same ``bash .ci/run``, which ended ``SIGNOFF PASS
+crossings`` (blocks extracted, wiring between blocks estimated, no mismatch).
 
 ==================  ==============  ==========  ==============  ======================  ==============
 Corner              Error after     Codes       Drift 0 to      Error after             VREF before
                     trim                        70 C            calibration, SEL 0, 4   DONE
 ==================  ==============  ==========  ==============  ======================  ==============
-ss/bcs, 0 C         -0.37 to +0.22  30 to 60    -2.76 to +4.83  -0.12, -0.19            -0.12 at most
-ss/bcs, 70 C        -0.42 to +0.03  37 to 57    (as at 0 C)     -0.42, -0.20            -0.20 at most
-ff/wcs, 0 C         +0.43 to +1.20  5 to 21     (as at 70 C)    +1.20, +0.43            +1.20 at most
-ff/wcs, 70 C        +0.06 to +1.69  6 to 25     -2.88 to +4.84  +0.89, +1.17            +1.17 at most
-ff/bcs, 3.0 V 70 C  -0.17 to +1.04  17 to 28    -2.80 to +4.96  +0.23, +0.41            +0.41 at most
+ss/bcs, 0 C         -0.37 to +0.10  30 to 60    -2.76 to +4.81  -0.13, -0.20            -0.12 at most
+ss/bcs, 70 C        -0.57 to +0.05  37 to 58    (as at 0 C)     -0.42, -0.20            -0.21 at most
+ff/wcs, 0 C         +0.44 to +1.20  5 to 21     (as at 70 C)    +1.20, +0.44            +1.20 at most
+ff/wcs, 70 C        +0.14 to +1.18  6 to 26     -2.88 to +4.84  +0.90, +1.18            +1.18 at most
+ff/bcs, 3.0 V 70 C  -0.17 to +0.45  17 to 29    -2.80 to +4.96  +0.22, -0.17            +0.23 at most
 limit               ±3 %            2 to 61     ±8 %            ±3 %                    10 %
 ==================  ==============  ==========  ==============  ======================  ==============
 
 The drift sweep runs from 0 to 70 C whatever the corner's own temperature, so it runs at one corner of
-each pairing. At ff with wcs resistors, 0 C, the search at SEL 3 stopped with "Timestep too small", so
-that corner's figures cover the other four levels and the trim rows are pending (``SIGNOFF OPEN
-crossings``). The end-of-range check at ss with bcs resistors, 0 C, SEL 2 misjudged none of its 30
-mismatch samples, and none of them reached code 63. At ff with wcs resistors, 0 C, SEL 2, six of the 30
-stopped, and none of the other 24 reached code 0 or was misjudged.
+each pairing. Every search run completed. The end-of-range check at ss with bcs resistors, 0 C, SEL 2
+misjudged none of its 30 mismatch samples, and none of them reached code 63. At ff with wcs resistors,
+0 C, SEL 2, none of the 30 reached code 0 or was misjudged.
 
 ``make crossings-blocks`` ran each block's shortest bench once at the same five corners, outside CI,
 with the sequencer of that time (one cycle a decision, DONE at 158 us in the OFF bench). Nothing failed.
@@ -572,18 +581,18 @@ block's extracted netlist. The wiring between the blocks is still the estimate i
 assembled, so the whole-circuit figures in this datasheet are from blocks extracted, with the wiring
 between blocks estimated.
 
-==========  ======  ==========  ===========  ======================================================
-Block       Copies  Area (um2)  Total (um2)  Layout
-==========  ======  ==========  ===========  ======================================================
-namret_core 1       3,246       3,246        bias, trim array and reference array (above)
-rdiv        1       7,452       7,452       23 units of 1 by 66 um and the short feedback strips in one row with a dummy at each end, the buffer and its switches in rows beside it
-vdd_sense   1       1,117       1,117        29 units of 0.5 by 27.39 um in one row with a dummy at each end, the enable at the foot
-cmp         2       780         1,560        input pair and mirror load each in common centroid between dummies, in two rows
-lsup        15      114         1,717        pull-downs in one four-finger row, loads and power-up capacitor above in one well
-lsdn        3       19          57           beside the kit's inverter, sharing its taps and well
-vrefsw      1       42          42           logic and transmission gate in two rows facing across the well edge
-sum                             15,191
-==========  ======  ==========  ===========  ======================================================
+===========  ======  ==========  ===========  ========================================
+Block        Copies  Area (um2)  Total (um2)  Layout
+===========  ======  ==========  ===========  ========================================
+namret_core  1       3,246       3,246        bias, trim array and reference array (above)
+rdiv         1       7,452       7,452        23 units of 1 by 66 um and the short feedback strips in one row with a dummy at each end, the buffer and its switches in rows beside it
+vdd_sense    1       1,117       1,117        29 units of 0.5 by 27.39 um in one row with a dummy at each end, the enable at the foot
+cmp          2       780         1,560        input pair and mirror load each in common centroid between dummies, in two rows
+lsup         15      114         1,717        pull-downs in one four-finger row, loads and power-up capacitor above in one well
+lsdn         3       19          57           beside the kit's inverter, sharing its taps and well
+vrefsw       1       42          42           logic and transmission gate in two rows facing across the well edge
+sum                              15,191
+===========  ======  ==========  ===========  ========================================
 
 Areas are the bounding boxes that ``signoff run signoff/blocks.toml`` measures. The sum leaves out the
 sequencer and the wiring between blocks.
@@ -612,9 +621,44 @@ sequencer and the wiring between blocks.
 
    ``vrefsw``, 42 um2
 
-The rows on each block alone, from the same run:
+The rows on each block alone, from the run of ``signoff run signoff/blocks.toml`` in ``bash .ci/run``
+on a clean clone of this change, which ended ``SIGNOFF PASS blocks`` (each block extracted alone). The
+comparator's offset over mismatch is a stretch row and misses by 0.26 mV, so a copy's comparator alone
+may add up to about 0.5 % of the 1.0 V tap at 3 sigma.
 
-@BLOCKROWS@
+=================  =========  ==========================================  =============  =========  ========
+Row                Block      Condition                                   slow / tt /    Limit      Unit
+                                                                          fast
+=================  =========  ==========================================  =============  =========  ========
+cmp_decision       cmp        one-LSB step across the trip point          1.37 / 1.50 /  ≤ 4        us
+                                                                          1.64
+cmp_offset         cmp        trip point against INN, no mismatch         -0.056 /       ±2.5       mV
+                                                                          -0.053 /
+                                                                          -0.051
+cmp_offset_mc      cmp        mean ± 3 sigma, 30 samples, tt              -4.66 to       ±5         mV
+                                                                          +5.26          (stretch)
+vrefsw_ron         vrefsw     on-resistance, pin from 1.0 to 2.5 V        6.94 / 4.91 /  ≤ 7.5      kOhm
+                                                                          3.74
+vrefsw_open        vrefsw     pin on a gate load, switch open             0.00003 at     ≤ 1        mV
+                                                                          most
+lsup_high, _low    lsup       OUT high, OUT and OUTB low, share of VDD    100, below     ≥ 99, ≤ 1  %
+                                                                          0.0001
+lsup_delay         lsup       either edge, 20 fF on each output           7.11 / 5.42 /  ≤ 100      ns
+                                                                          4.83
+lsup_cold          lsup       OUT while VDD ramps with VDDL at 0          0.136 /        ≤ 0.5      V
+                                                                          0.108 / 0.071
+lsdn_high, _low    lsdn       OUT high, OUT low, share of VDDL            100, below     ≥ 99, ≤ 1  %
+                                                                          0.0003
+lsdn_delay         lsdn       either edge, into a kit buffer              1.11 / 0.74 /  ≤ 100      ns
+                                                                          0.62
+rdiv_tap_ratio     rdiv       TAP against its share of VREF25, SEL 0-4    +0.18 / +0.10  ±0.25      %
+                                                                          to +0.11 /
+                                                                          -0.13
+rdiv_tap_mc        rdiv       sigma of the 1.0 V tap, 300 samples, tt     0.162          ≤ 0.167    %
+sense_ratio        vdd_sense  SENSE against VDD x 25/29                   0.0018 /       ±0.25      %
+                                                                          0.0024 /
+                                                                          0.0036
+=================  =========  ==========================================  =============  =========  ========
 
 Curves
 ------

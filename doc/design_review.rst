@@ -85,7 +85,7 @@ blocks found rows 46 to 50, which stand after row 45.
        no longer enters the line budget. The buffer's tail is sized so that the string's share of it
        keeps the tap within 0.25 %.
      - ``rdiv_tap_mc`` in ``signoff/blocks.toml`` (sigma of the 1.0 V tap ratio at most 0.167 %, 300
-       samples, every locked corner), and ``trim_mc`` prints ``tap_ratio_pct`` (TAP against VREF25)
+       samples at tt), and ``trim_mc`` prints ``tap_ratio_pct`` (TAP against VREF25)
        for each sample.
    * - 11
      - The calibration time line missed the ON synchroniser and could end near 96 us.
