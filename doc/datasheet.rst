@@ -665,7 +665,7 @@ Curves
 
 .. image:: plots/drift.png
 
-Drift from a 27 C calibration on the extracted core. Drift is largest for the 1.5 V and 2.5 V levels,
+Drift from a 27 C calibration, every block extracted. Drift is largest for the 1.5 V and 2.5 V levels,
 whose branches carry the most resistor drop or overdrive. Most of it comes from the bias current's
 positive temperature coefficient, which the rppd part of R only partly offsets.
 
@@ -768,17 +768,29 @@ drives ON low, and counts the outputs that are still X or Z.
 Simulation cost
 ---------------
 
-``bash .ci/run`` on a clean clone of this release, with an empty HOME and 8 cores, the three
-configurations side by side, took 24.7 minutes and 154 CPU-minutes (the time command's user figure). The
-longest single simulation is ``cal_ramp`` with the 1 ms ramp at the slow corner, about 7 minutes at
-reltol=1e-3. The trim search rig runs with KLU, which factors its matrix about four times faster than
-the default solver, and one search takes about 5 to 7 CPU-seconds.
+``bash .ci/run`` on a clean clone of this change, with an empty HOME and 8 cores, the four
+configurations side by side, took 31.5 minutes and 201.3 CPU-minutes (the time command's user figure),
+just over the 200 CPU-minutes that CI's budget allows (a first run of nearly the same commit took 196).
+Each configuration's own time, from the same run:
 
-The search rig still stops about one run in a hundred with "Timestep too small", at the first point of
-an edge or within a decision, and a stopped run prints nothing, so its row is not measured. In this run
-that happened at tt, SEL 1, mismatch sample 10 (``vref_trim_mc``), at fast, SEL 3 in ``shared_line``, at
-ff with wcs resistors, 0 C, SEL 3 and in 6 of 30 samples at SEL 2 (``signoff/crossings.toml``). Those
-rows are pending. The attempts so far are in the design failures.
+=================  ============  ===========
+Configuration      Wall (min)    User (min)
+=================  ============  ===========
+blocks             1.4           3.1
+crossings          11.7          43.2
+namret             30.6          152.3
+namret_core        1.7           1.7
+=================  ============  ===========
 
-The plots are drawn by ``scripts/plots.py`` from the release's CI run and were not redrawn for this one,
-and the layout plot by ``make layout-plot`` from the release's core.
+The longest single simulation is ``cal_ramp`` with the 1 ms ramp at the slow corner, about 7 minutes at
+reltol=1e-3, and ``namret`` sets the wall time. The trim search rig runs with KLU and takes about 10 to
+14 CPU-seconds for one search on the extracted blocks, so its 175 runs in ``crossings`` and 165 in
+``namret`` are about half of the CPU time.
+
+The search rig still stops about one run in a hundred with "Timestep too small", at CMP as the
+comparator begins to switch, and a stopped run prints nothing, so its row is not measured. The runs are
+deterministic, so the same two runs stop in every CI run: SEL 3 sample 16 and SEL 4 sample 18 of
+``trim_mc`` at tt, and ``vref_trim_mc`` is pending. The attempts so far are in the design failures.
+
+The curves are drawn by ``scripts/plots.py`` (``make plots``) from this change's CI run, and the layout
+plots by ``make layout-plot`` from this change's blocks.

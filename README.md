@@ -39,38 +39,47 @@ divider from VDD. The design, ports and results are in [doc/datasheet.rst](doc/d
 
 ## Results
 
-`bash .ci/run` on a clean clone of this change (24.7 minutes and 154 CPU-minutes on 8 cores) ended
-`SIGNOFF PASS namret_core`, `SIGNOFF OPEN namret` and `SIGNOFF OPEN crossings`: every row that ran is
-met, and the open rows are those whose runs of the trim search rig stopped with "Timestep too small"
-(one run in about a hundred) or whose decision bench found no crossing at one point. They are listed in
+`bash .ci/run` on a clean clone of this change (31.5 minutes and 201.3 CPU-minutes on 8 cores, just over
+the 200 CPU-minutes of CI's budget, which is listed in `signoff/pending`) ended `SIGNOFF PASS blocks`,
+`SIGNOFF PASS crossings`, `SIGNOFF PASS namret_core` and `SIGNOFF OPEN namret`. Every row that ran is
+met. The one open row, the error after trim over mismatch, is not measured because 2 of its 150 runs of
+the trim search rig stop with "Timestep too small" (the other 148 meet it). It is listed in
 `signoff/pending`. The whole circuit, with the logic co-simulated in ngspice, calibrates every level at
-the three locked corners (tt; ss, 3.0 V, 0 C; ff, 3.6 V, 70 C). Benches that hold the core simulate its
-C-extracted netlist, and the pin switch, comparators, divider, supply sense and level shifters stay
-schematic, with the wiring between blocks estimated.
+the three locked corners (tt; ss, 3.0 V, 0 C; ff, 3.6 V, 70 C), and the trim search does at the five
+crossings of `signoff/crossings.toml` too. Every analog block is drawn and simulated from its C-extracted
+netlist, and the wiring between blocks is still estimated: the figures are from blocks extracted, wiring
+between blocks estimated.
 
 | Figure | Limit | Worst result | Run |
 |---|---|---|---|
-| Error after calibration, every level and corner | ±3 % | +0.02 to +0.66 % | `namret`, `cal` |
-| Supply at 3.0 V to calibrated VREF | 100 us | 66.7 us | `namret`, `cal` |
+| Error after calibration, every level and corner | ±3 % | +0.02 to +0.67 % | `namret`, `cal` |
+| Supply at 3.0 V to calibrated VREF | 100 us | 66.6 us | `namret`, `cal` |
 | VDD current after DONE, tt | 3 uA | 1.67 uA | `namret`, `cal` |
 | VDD current after DONE, every corner (project row) | 3 uA | 2.67 uA | `namret`, `cal` |
-| Error after trim over mismatch, mean and 3 sigma, tt | ±4 % | not measured (pending) | `namret`, `trim_mc` |
-| Drift 0 to 70 C, 27 C calibration | ±8 % | +4.91 % | `namret`, `drift` |
-| Line regulation 3.0 to 3.6 V | 3 %/V | 1.55 %/V | `namret`, `line` |
-| OFF current, fast | 10 nA | 0.92 nA | `namret`, `off` |
-| Bias core start-up | 20 us | 1.41 us | `namret`, `startup` |
-| Without VREF25: DONE, FAIL, VREF pin | DONE low, FAIL high, pin low | 0.0002 % of VDDL, 100 %, 0.31 mV | `namret`, `no_ref` |
+| Error after trim over mismatch, mean and 3 sigma, tt | ±4 % | -0.99 to +2.25 % over 148 of 150 runs (pending) | `namret`, `trim_mc` |
+| Drift 0 to 70 C, 27 C calibration | ±8 % | +4.93 % | `namret`, `drift` |
+| Line regulation 3.0 to 3.6 V | 3 %/V | 1.56 %/V | `namret`, `line` |
+| OFF current, fast | 10 nA | 0.54 nA | `namret`, `off` |
+| Bias core start-up | 20 us | 2.33 us | `namret`, `startup` |
+| Without VREF25: DONE, FAIL, VREF pin | DONE low, FAIL high, pin low | 0.0002 % of VDDL, 100 %, 0.79 mV | `namret`, `no_ref` |
 | Error after a brown-out in the search | ±3 % | +0.35 % | `namret`, `brownout` |
-| Line current, unpowered or OFF copy | 10 nA | 386 pA | `namret`, `line_unpowered` |
-| Line current, calibrating copy | 40 nA | 17 pA (14 of 15 runs, pending) | `namret`, `shared_line` |
-| Divider buffer phase margin | ≥ 45 deg | 60.8 deg | `namret`, `rdiv_loop` |
-| Model against the extracted core, 0 to 70 C | ±1 % | -0.17 % | `namret`, `model` |
+| Line current, unpowered or OFF copy | 10 nA | 335 pA | `namret`, `line_unpowered` |
+| Line current, calibrating copy | 40 nA | 26 pA | `namret`, `shared_line` |
+| Error with fifteen more copies on the line | ±3 % | +0.69 % | `namret`, `shared_line` |
+| Comparator decision, one-code step | 4 us | 3.47 us | `namret`, `decision` |
+| Divider buffer phase margin | ≥ 45 deg | 58.6 deg | `namret`, `rdiv_loop` |
+| Model against the extracted core, 0 to 70 C | ±1 % | -0.18 % | `namret`, `model` |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | `namret`, `logic` |
 | Routed logic: violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 18.38 ns, 0.126 ns | `namret`, `flow` |
-| Drawn core: DRC, LVS, area | 0, match | 0, match, 3,246 um2 | `namret_core` |
+| Drawn core: DRC, LVS, area | 0, match, 4,000 um2 | 0, match, 3,246 um2 | `namret_core` |
+| Other drawn blocks: DRC, LVS, one row each | 0, match, met | 0, match, met | `blocks` |
+| Divider tap ratio, sigma over 300 samples, 1.0 V | 0.167 % | 0.162 % | `blocks` |
+| Analog area, every block and copy | reported | 15,191 um2 | `blocks` |
+| Error after trim at the five crossings, every level | ±3 % | -0.57 to +1.20 % | `crossings` |
 
-The stretch rows are printed and gate nothing: drift within ±4 % is missed (+4.91 %), and the OFF current
-within 1 nA is met (0.92 nA).
+The stretch rows are printed and gate nothing: drift within ±4 % is missed (+4.93 %), the OFF current
+within 1 nA is met (0.54 nA), the core's area is above the 1,350 um2 of the small trimmed references
+(3,246 um2), and the comparator's offset over mismatch reads 5.26 mV at 3 sigma against 5 mV.
 
 ## Running it
 
