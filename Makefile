@@ -84,13 +84,13 @@ $(CORE_GDS): layout/namret_core.tcl layout/draw.tcl layout/netlist.tcl layout/re
 plots: $(PYTHON)
 	cd scripts && ../$(PYTHON) plots.py ../build/signoff/namret/spec --out ../doc/plots
 
-layout-plot: doc/plots/namret_core_layout.png $(BLOCKS:%=doc/plots/%_layout.png)
+layout-plot: $(patsubst %,doc/plots/%_layout.png,namret_core $(BLOCKS))
 
-doc/plots/namret_core_layout.png: $(CORE_GDS) layout/plot.py
-	klayout -zz -rd gds=$(CORE_GDS) -rd png=$@ -r layout/plot.py
-
+# the core's plot is drawn larger than the blocks'
+doc/plots/namret_core_layout.png: PLOT_SIZE := 900
+doc/plots/%_layout.png: PLOT_SIZE ?= 500
 doc/plots/%_layout.png: $(BUILD)/layout/%.gds layout/plot.py
-	klayout -zz -rd gds=$< -rd png=$@ -rd cell=$* -rd size=500 -r layout/plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd cell=$* -rd size=$(PLOT_SIZE) -r layout/plot.py
 
 # Model fitted at each locked corner by the model bench, then swept over every code, outside CI
 MODEL_CORNERS := tt slow fast
