@@ -6,8 +6,9 @@
 * and every logic input moves on edges placed before the run. Steps made by altering sources in a
 * paused transient stopped about one mismatch draw in ten at ff with wcs resistors, 0 C, with "Timestep
 * too small", and the same draws ran through with the same edges written in the netlist. As in the
-* sequencer, a trim bit moves on a rising clock edge and CMP is sampled 6 us later, 8 us a bit. KLU
-* factors this circuit about four times faster than the default solver.
+* sequencer, a trim bit moves on a rising clock edge and CMP is sampled 6 us later, 8 us a bit. A
+* 1 TOhm shunt on every node let the runs that still stopped at CMP's edges complete, and adds about
+* 20 pA to the line current printed here. KLU takes about a tenth less CPU time than Sparse.
 .options method=gear reltol=1e-3 klu cshunt=1e-17 rshunt=1e12
 
 .param sel=4 vddl=1.2 vdd=3.3
@@ -130,8 +131,7 @@ Vown vref25 vref25_dut 0
 * master-stage OTA input
 Xload 0 vref 0 0 sg13_hv_nmos w=20u l=2u ng=1
 
-* logic inputs: in the macro each down-shifter drives a kit buffer and 3 fF, and an unloaded output
-* switched so fast that the transient stopped at CMP's edges
+* logic inputs, loaded as in the macro, where each down-shifter drives a kit buffer and 3 fF
 Cin_ready ready 0 5f
 Cin_cmp cmp 0 5f
 Cin_supok supok 0 5f

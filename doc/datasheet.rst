@@ -784,8 +784,8 @@ namret_core        1.7           1.7
 
 The longest single simulation is ``cal_ramp`` with the 1 ms ramp at the slow corner, about 7 minutes at
 reltol=1e-3, and ``namret`` sets the wall time. The trim search rig runs with KLU and takes about 10 to
-14 CPU-seconds for one search on the extracted blocks, so its 175 runs in ``crossings`` and 165 in
-``namret`` are about half of the CPU time.
+14 CPU-seconds for one search on the extracted blocks, so its 190 runs in ``crossings`` and 276 in
+``namret`` take more than half of the CPU time.
 
 The search rig still stops about one run in a hundred with "Timestep too small", at CMP as the
 comparator begins to switch, and a stopped run prints nothing, so its row is not measured. The runs are
