@@ -594,8 +594,8 @@ vrefsw       1       42          42           logic and transmission gate in two
 sum                              15,191
 ===========  ======  ==========  ===========  ========================================
 
-Areas are the bounding boxes that ``signoff run signoff/blocks.toml`` measures. The sum leaves out the
-sequencer and the wiring between blocks.
+Areas are the bounding boxes that ``signoff run signoff/blocks.toml`` measures, from this change's CI
+run. The sum leaves out the sequencer and the wiring between blocks.
 
 .. figure:: plots/rdiv_layout.png
 
@@ -769,17 +769,18 @@ Simulation cost
 ---------------
 
 ``bash .ci/run`` on a clean clone of this change, with an empty HOME and 8 cores, the four
-configurations side by side, took 31.5 minutes and 201.3 CPU-minutes (the time command's user figure),
-just over the 200 CPU-minutes that CI's budget allows (a first run of nearly the same commit took 196).
+configurations side by side, took 32.8 minutes and 206.5 CPU-minutes (the time command's user figure),
+over the 200 CPU-minutes that CI's budget allows. Two earlier runs of nearly the same commit, with the
+same figures, took 196 and 201.3 CPU-minutes.
 Each configuration's own time, from the same run:
 
 =================  ============  ===========
 Configuration      Wall (min)    User (min)
 =================  ============  ===========
-blocks             1.4           3.1
-crossings          11.7          43.2
-namret             30.6          152.3
-namret_core        1.7           1.7
+blocks             2.0           3.8
+crossings          13.4          45.9
+namret             31.5          153.5
+namret_core        2.1           2.0
 =================  ============  ===========
 
 The longest single simulation is ``cal_ramp`` with the 1 ms ramp at the slow corner, about 7 minutes at
