@@ -30,7 +30,7 @@ SEL[2:0]   input      VDDL          level: 0 to 4 give 1.0, 1.5, 1.8, 2.0, 2.5 V
 CLK        input      VDDL          250 kHz
 VREF25     input      analog        shared 2.5 V reference, needed from ON's rise until DONE or FAIL
 VREF       output     analog        the reference, for a gate load (the master-stage OTA input)
-DONE       output     VDDL          calibration passed, VREF valid and code held
+DONE       output     VDDL          calibration passed, VREF valid on the rated gate load, code held
 FAIL       output     VDDL          calibration failed, VREF held low, until ON falls
 =========  =========  ============  ====================================================================
 
@@ -42,9 +42,15 @@ The following rules are part of the interface, and no bench runs outside them.
   to allow strapping.
 * SEL must be stable from before ON rises until DONE. The level is captured once ON has passed its
   two-flop synchroniser, which is 4 to 12 us after the pin rises.
-* VREF is held low from ON's rise until one cycle before DONE, and is valid when DONE rises. It may drive
-  only a gate: the pin switch has up to 7.5 kOhm on (2.0 V level, slow corner), and nothing may draw DC
-  current from the pin.
+* VREF is held low from ON's rise until one cycle before DONE. It may drive only a gate: the pin switch
+  has up to 7.5 kOhm on (2.0 V level, slow corner), and nothing may draw DC current from the pin.
+* VREF is valid when DONE rises for a gate load up to that of the calibration bench, one 20 by 2 um
+  sg13_hv NMOS. When the switch closes, one cycle before DONE, the pin is at 0 V, and only the
+  reference array's branch current, a fraction of a microampere, charges it. A larger gate therefore
+  takes longer, and VREF can still be settling when DONE rises. With 1 pF on the pin it is still outside
+  ±3 % at DONE at the slow corner and at tt, and enters it a few microseconds later (the whole circuit
+  with the logic co-simulated, a 10 us VDD ramp and VREF25 through 5 kOhm and 5 pF, in a run made for
+  this rating; no bench of the project loads the pin with more than the rated gate).
 * A change of level needs an ON cycle.
 
 What DONE vouches for
@@ -493,11 +499,15 @@ most. The calibrated code also differs between levels at one corner, which moves
 The bias branches run at about 0.7 of the release's current, with the array's stacks lengthened to keep
 each level near its code.
 
-While it calibrates, the macro draws 13.3 uA at tt, 9.5 uA at slow and 20.8 uA at fast (``idd_search_ua``
-printed by ``trim_mc`` in the same run), most of it in the divider's buffer. Its tail copies the core's
-current at a large ratio, so that the string's current is a small share of it, which keeps each tap
-within 0.25 % of its share of VREF25. A substrate that starts many copies together must budget that current for the
-length of the search, about 100 us.
+While it calibrates, most of the macro's current flows in the divider's buffer. Its tail copies the
+core's current at a large ratio, so that the string's current is a small share of it, which keeps each
+tap within 0.25 % of its share of VREF25. The core's current rises as the trim code falls, and the
+buffer's with it, so the current during the search depends on the codes that the search tries, and is
+highest near code 0. At code 32, the first trial, the macro draws 13.3 uA at tt, 9.5 uA at slow and
+20.8 uA at fast (``idd_search_ua``, the mean from 34 to 38 us, printed by ``trim_mc`` in the same run). A
+search that ends near the calibrated code, about 21, draws more than that on average. These figures are
+therefore no budget for a substrate that starts many copies together, and none is given here: no run of
+the project measures the current at code 0, the lowest code that a copy can try.
 
 Crossings
 ---------
@@ -689,20 +699,21 @@ Noise
 
 ngspice has no periodic noise analysis, and the kit's devices are silent in a transient, so the noise
 below is an estimate from ``.noise`` at the running operating point after DONE, with the code of
-nominal R (21, and 27 for 1.5 V). The operating point of each run was checked against the trim bench at
-the same code (VREF and the supply current agree). Run:
-``signoff sim signoff/namret.toml noise --corner C --at sel=0,1,2,3,4`` at tt, slow and fast (extracted
-core).
+nominal R (21, and 27 for 1.5 V) and the pin switch closed. The code is fixed, not calibrated, so VREF at
+these operating points lies from 1.7 % below to 4.3 % above the level. Run:
+``signoff sim signoff/namret.toml noise --corner C --at sel=0,1,2,3,4`` at tt, slow and fast on this
+change (extracted core and pin switch). The integrated noise falls as the gate load on the pin grows.
 
-=====  ===============================  ================================
-Level  Density at 1 kHz (uV/sqrt(Hz))   Integrated, 1 Hz to 1 MHz (uV rms)
-=====  ===============================  ================================
-1.0 V  0.92 to 1.09                     294 to 323
-1.5 V  3.49 to 3.82                     1013 to 1107
-1.8 V  1.36 to 1.56                     380 to 415
-2.0 V  1.61 to 1.85                     491 to 530
-2.5 V  2.43 to 2.82                     746 to 820
-=====  ===============================  ================================
+=====  ===============================  =============================================================
+Level  Density at 1 kHz (uV/sqrt(Hz))   Integrated, 1 Hz to 1 MHz, on the calibration bench's gate
+                                        load (one 20 by 2 um sg13_hv NMOS) (uV rms)
+=====  ===============================  =============================================================
+1.0 V  1.16 to 1.34                     388 to 419
+1.5 V  4.37 to 4.87                     1236 to 1330
+1.8 V  1.64 to 1.84                     506 to 538
+2.0 V  2.03 to 2.27                     637 to 678
+2.5 V  3.10 to 3.51                     925 to 1012
+=====  ===============================  =============================================================
 
 Behavioural model
 -----------------

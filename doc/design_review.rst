@@ -6,9 +6,9 @@ concrete case, what was done about it, and the bench and row that now cover it. 
 ``signoff/namret.toml``. A second reading of the plan added rows 15 to 17, and the review of the first cut
 rows 18 to 24. Two later changes of structure, the degenerated 1.5 V branch and the VREF pin switch, had
 their own review, whose findings are rows 25 to 33. The review of the release found rows 34 to 40, and
-the review of the plan that followed rows 41 to 45. Rows 51 on come from the review of the fail-safe
-sequence and the buffered divider as built. The review of the plan for the compact core and the drawn
-blocks found rows 46 to 50, which stand after row 45.
+the review of the plan that followed rows 41 to 45. Rows 51 to 54 come from the review of the fail-safe
+sequence and the buffered divider as built, and row 55 from a reading of the datasheet. The review of
+the plan for the compact core and the drawn blocks found rows 46 to 50, which stand after row 45.
 
 .. list-table::
    :header-rows: 1
@@ -420,3 +420,8 @@ blocks found rows 46 to 50, which stand after row 45.
      - A 1 pF MIM capacitor from the string's top to the feedback node leads the loop.
      - ``rdiv_phase_margin``: at least 45 degrees by double injection in every feedback mode, every
        corner.
+   * - 55
+     - With 1 pF on VREF the pin is still charging when DONE rises, outside ±3 % at slow and tt.
+     - minor
+     - The datasheet rates VREF at DONE for the calibration bench's gate only.
+     - No bench; the datasheet's interface rules.
