@@ -779,19 +779,19 @@ drives ON low, and counts the outputs that are still X or Z.
 Simulation cost
 ---------------
 
-``bash .ci/run`` on a clean clone of this change, with an empty HOME and 8 cores, the four
-configurations side by side, took 32.8 minutes and 206.5 CPU-minutes (the time command's user figure),
-over the 200 CPU-minutes that CI's budget allows. Two earlier runs of nearly the same commit, with the
-same figures, took 196 and 201.3 CPU-minutes.
-Each configuration's own time, from the same run:
+``bash .ci/run`` on a clean clone with this change's circuits and benches, with an empty HOME and 8
+cores, the four configurations side by side, took 49.3 minutes and 319.1 CPU-minutes (the time
+command's user figure), over the 200 CPU-minutes that CI's budget allows. Three earlier runs with the
+same figures took 196 to 206.5 CPU-minutes, so the host moves the time by up to about half.
+Each configuration's own time, from the 49.3-minute run:
 
 =================  ============  ===========
 Configuration      Wall (min)    User (min)
 =================  ============  ===========
-blocks             2.0           3.8
-crossings          13.4          45.9
-namret             31.5          153.5
-namret_core        2.1           2.0
+blocks             2.6           5.8
+crossings          17.8          65.2
+namret             47.9          243.2
+namret_core        2.8           3.2
 =================  ============  ===========
 
 The longest single simulation is ``cal_ramp`` with the 1 ms ramp at the slow corner, about 7 minutes at
