@@ -504,10 +504,12 @@ core's current at a large ratio, so that the string's current is a small share o
 tap within 0.25 % of its share of VREF25. The core's current rises as the trim code falls, and the
 buffer's with it, so the current during the search depends on the codes that the search tries, and is
 highest near code 0. At code 32, the first trial, the macro draws 13.3 uA at tt, 9.5 uA at slow and
-20.8 uA at fast (``idd_search_ua``, the mean from 34 to 38 us, printed by ``trim_mc`` in the same run). A
-search that ends near the calibrated code, about 21, draws more than that on average. These figures are
-therefore no budget for a substrate that starts many copies together, and none is given here: no run of
-the project measures the current at code 0, the lowest code that a copy can try.
+20.8 uA at fast (``idd_search_ua``, the mean from 34 to 38 us, printed by ``trim_mc`` in the same run).
+Without mismatch every level calibrates between codes 18 and 31 at the three locked corners (``code_low``
+and ``code_high`` in the same run), and down to code 5 at the crossings, so a search draws more than that
+on average. These figures are therefore no budget for a substrate that starts many copies together, and
+none is given here: no run of the project measures the current at code 0, the lowest code that a copy can
+try.
 
 Crossings
 ---------
@@ -781,8 +783,8 @@ Simulation cost
 
 ``bash .ci/run`` on a clean clone with this change's circuits and benches, with an empty HOME and 8
 cores, the four configurations side by side, took 49.3 minutes and 319.1 CPU-minutes (the time
-command's user figure), over the 200 CPU-minutes that CI's budget allows. Three earlier runs with the
-same figures took 196 to 206.5 CPU-minutes, so the host moves the time by up to about half.
+command's user figure), over the 200 CPU-minutes that CI's budget allows. Four other runs with the
+same figures took 196 to 281.8 CPU-minutes, so the host moves the time by more than half.
 Each configuration's own time, from the 49.3-minute run:
 
 =================  ============  ===========

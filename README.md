@@ -40,8 +40,8 @@ divider from VDD. The design, ports and results are in [doc/datasheet.rst](doc/d
 ## Results
 
 `bash .ci/run` on a clean clone with this change's circuits and benches (49.3 minutes and 319.1
-CPU-minutes on 8 cores, and 196 to 206.5 CPU-minutes in three earlier runs with the same figures, all over
-the 200 CPU-minutes of CI's budget, which is listed in `signoff/pending`) ended `SIGNOFF PASS blocks`,
+CPU-minutes on 8 cores, over the 200 CPU-minutes of CI's budget, which is listed in `signoff/pending`;
+196 to 281.8 CPU-minutes in four other runs with the same figures) ended `SIGNOFF PASS blocks`,
 `SIGNOFF PASS crossings`, `SIGNOFF PASS namret_core` and `SIGNOFF OPEN namret`. Every row that ran is
 met. The one open row, the error after trim over mismatch, is not measured because 2 of its 150 runs of
 the trim search rig stop with "Timestep too small" (the other 148 meet it). It is listed in
